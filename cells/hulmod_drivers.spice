@@ -1,0 +1,61 @@
+.subckt hulmod_drivers PH1F PH1FD PH2F PH2FD PH1S PH2S CLK SEL0 SEL1 SEL2 SEL3 CHOP
++ P1 P1B P1D P1DB P2 P2B P2DB P1S P1SB P2S P2SB CK CKB CH CHB
++ TRK0 TRK1 TRK2 TRK3 TRKB0 TRKB1 TRKB2 TRKB3 TOP0 TOP1 TOP2 TOP3
++ REL0 REL1 REL2 REL3 RLB0 RLB1 RLB2 RLB3 VDD VSS
+
+* phase buffers, each true output one inverter after its complement
+XI1B P1B PH1F VDD VSS sg13g2_inv_8
+XI1T P1 P1B VDD VSS sg13g2_inv_8
+XI1DB P1DB PH1FD VDD VSS sg13g2_inv_4
+XI1DT P1D P1DB VDD VSS sg13g2_inv_4
+XI2B P2B PH2F VDD VSS sg13g2_inv_8
+XI2T P2 P2B VDD VSS sg13g2_inv_8
+XI2DB P2DB PH2FD VDD VSS sg13g2_inv_8
+XI1SB P1SB PH1S VDD VSS sg13g2_inv_2
+XI1ST P1S P1SB VDD VSS sg13g2_inv_2
+XI2SB P2SB PH2S VDD VSS sg13g2_inv_2
+XI2ST P2S P2SB VDD VSS sg13g2_inv_2
+XICB CKB CLK VDD VSS sg13g2_inv_8
+XICT CK CKB VDD VSS sg13g2_inv_8
+XCP1 P1 VSS cparasitic c=20f $ phase tree to int2, int3, flash and dac
+XCP1B P1B VSS cparasitic c=15f
+XCP2 P2 VSS cparasitic c=20f
+XCP2B P2B VSS cparasitic c=15f
+XCCK CK VSS cparasitic c=20f $ clock tree to seven comparators
+XCCKB CKB VSS cparasitic c=10f
+
+* sequencer outputs
+XSB0 SELB0 SEL0 VDD VSS sg13g2_inv_2
+XST0 SELT0 SELB0 VDD VSS sg13g2_inv_2
+XSB1 SELB1 SEL1 VDD VSS sg13g2_inv_2
+XST1 SELT1 SELB1 VDD VSS sg13g2_inv_2
+XSB2 SELB2 SEL2 VDD VSS sg13g2_inv_2
+XST2 SELT2 SELB2 VDD VSS sg13g2_inv_2
+XSB3 SELB3 SEL3 VDD VSS sg13g2_inv_2
+XST3 SELT3 SELB3 VDD VSS sg13g2_inv_2
+XCHB CHB CHOP VDD VSS sg13g2_inv_2
+XCHT CH CHB VDD VSS sg13g2_inv_2
+
+* bank gating, so that every bank samples on the PH1F edge itself
+* TRK = PH1FD or not SEL, TOP = PH1F or not SEL, REL = PH2F and SEL, RLB = PH2FD and SEL
+XT0 TRK0 P1DB SELT0 VDD VSS sg13g2_nand2_2
+XTB0 TRKB0 TRK0 VDD VSS sg13g2_inv_2
+XP0 TOP0 P1B SELT0 VDD VSS sg13g2_nand2_1
+XR0 REL0 P2B SELB0 VDD VSS sg13g2_nor2_1
+XL0 RLB0 P2DB SELB0 VDD VSS sg13g2_nor2_1
+XT1 TRK1 P1DB SELT1 VDD VSS sg13g2_nand2_2
+XTB1 TRKB1 TRK1 VDD VSS sg13g2_inv_2
+XP1 TOP1 P1B SELT1 VDD VSS sg13g2_nand2_1
+XR1 REL1 P2B SELB1 VDD VSS sg13g2_nor2_1
+XL1 RLB1 P2DB SELB1 VDD VSS sg13g2_nor2_1
+XT2 TRK2 P1DB SELT2 VDD VSS sg13g2_nand2_2
+XTB2 TRKB2 TRK2 VDD VSS sg13g2_inv_2
+XP2 TOP2 P1B SELT2 VDD VSS sg13g2_nand2_1
+XR2 REL2 P2B SELB2 VDD VSS sg13g2_nor2_1
+XL2 RLB2 P2DB SELB2 VDD VSS sg13g2_nor2_1
+XT3 TRK3 P1DB SELT3 VDD VSS sg13g2_nand2_2
+XTB3 TRKB3 TRK3 VDD VSS sg13g2_inv_2
+XP3 TOP3 P1B SELT3 VDD VSS sg13g2_nand2_1
+XR3 REL3 P2B SELB3 VDD VSS sg13g2_nor2_1
+XL3 RLB3 P2DB SELB3 VDD VSS sg13g2_nor2_1
+.ends hulmod_drivers

@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+
+import os
+import sys
+
+import numpy as np
+
+PERIOD = 25e-9
+SAMPLE_OFFSET = 23e-9   # CODE is registered on the CLK fall at 18.75 ns
+FIRST_CYCLE = 33
+LAST_CYCLE = 160
+LEVELS = 7
+FULL_SCALE = 0.6
+VCM = 0.6
+IBIAS = 10e-6
+
+CODE_BITS = ["v(code0)", "v(code1)", "v(code2)"]
+OUTPUTS = [("v(xdut.y1p)", "v(xdut.y1n)"), ("v(xdut.y2p)", "v(xdut.y2n)"), ("v(xdut.y3p)", "v(xdut.y3n)")]
+SOURCES = [("v(vdd_src)", "i(vvdd)"), ("v(refp_src)", "i(vrefp)"), ("v(refn_src)", "i(vrefn)"),
+           ("v(vcm_src)", "i(vvcm)"), ("v(vcmi_src)", "i(vvcmi)")]
+
+
+class FigureError(Exception):
+    pass
+
+
+def load(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise FigureError(f"no simulation output at {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise FigureError(f"unreadable simulation output in {path}: {error}")
+    if not names or data.size == 0 or data.shape[1] != len(names):
+        raise FigureError(f"{path} has {len(names)} names and {data.shape[1] if data.size else 0} columns")
+    if not np.all(np.isfinite(data)):
+        raise FigureError(f"{path} holds a value that is not a number")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(names)}
+    if np.any(np.diff(columns[names[0].lower()]) <= 0):
+        raise FigureError(f"time in {path} does not increase")
+    return columns
+
+
+def column(columns, name):
+    if name not in columns:
+        raise FigureError(f"the simulation output has no column {name}")
+    return columns[name]
+
+
+def sample_times(first=FIRST_CYCLE, last=LAST_CYCLE):
+    """Sample instants of master cycles first..last, counted from 1 at t = 0."""
+    cycles = np.arange(first, last + 1)
+    return (cycles - 1) * PERIOD + SAMPLE_OFFSET
+
+
+def codes(columns, times):
+    time = column(columns, "time")
+    if times[-1] > time[-1] or times[0] < time[0]:
+        raise FigureError(f"the run ends at {time[-1]:.4g} s, before the last sample at {times[-1]:.4g} s")
+    supply = np.interp(times, time, column(columns, "v(vdd_src)"))
+    value = np.zeros(len(times), dtype=int)
+    for weight, name in enumerate(CODE_BITS):
+        level = np.interp(times, time, column(columns, name))
+        value += (level > supply / 2).astype(int) << weight
+    return value
+
+
+def ideal_code(vin):
+    return LEVELS / 2 * (1 + vin / FULL_SCALE)
+
+
+def dc_error_pct(mean_code, vin):
+    """Error of the mean code against the ideal, in % of the full-scale range."""
+    return abs(mean_code - ideal_code(vin)) / LEVELS * 100
+
+
+def startup_cm_mv(columns, at_time):
+    """Worst integrator output common-mode error at at_time, in mV."""
+    time = column(columns, "time")
+    if at_time > time[-1]:
+        raise FigureError("the run ends before the end of start-up")
+    reference = np.interp(at_time, time, column(columns, "v(vcm_src)"))
+    worst = 0.0
+    for positive, negative in OUTPUTS:
+        common = (np.interp(at_time, time, column(columns, positive)) +
+                  np.interp(at_time, time, column(columns, negative))) / 2
+        worst = max(worst, abs(common - reference))
+    return worst * 1e3
+
+
+def power_mw(columns, start, stop):
+    """Mean power delivered by the supply, the references and the bias current over [start, stop]."""
+    time = column(columns, "time")
+    window = (time >= start) & (time <= stop)
+    if stop > time[-1] or np.count_nonzero(window) < 2:
+        raise FigureError("the power window lies outside the run")
+    delivered = np.zeros(np.count_nonzero(window))
+    for voltage, current in SOURCES:
+        delivered += -column(columns, voltage)[window] * column(columns, current)[window]
+    delivered += column(columns, "v(ibias)")[window] * IBIAS
+    return np.trapezoid(delivered, time[window]) / (time[window][-1] - time[window][0]) * 1e3
+
+
+def read_vin(path):
+    if not os.path.isfile(path):
+        raise FigureError(f"no input value at {path}")
+    words = open(path).read().split()
+    if len(words) != 2 or words[0] != "vin":
+        raise FigureError(f"{path} does not hold 'vin VALUE'")
+    return float(words[1])
+
+
+def main(folder):
+    columns = load(os.path.join(folder, "modulator.dat"))
+    vin = read_vin(os.path.join(folder, "modulator.vin"))
+    values = codes(columns, sample_times())
+    mean = values.mean()
+    start = (FIRST_CYCLE - 1) * PERIOD
+    stop = LAST_CYCLE * PERIOD
+    print(f"mean code {mean:.5f} over cycles {FIRST_CYCLE} to {LAST_CYCLE}, ideal {ideal_code(vin):.5f}")
+    print(f"dc_error_pct = {dc_error_pct(mean, vin):.6f}")
+    print(f"startup_cm_mv = {startup_cm_mv(columns, start):.4f}")
+    print(f"power_mw = {power_mw(columns, start, stop):.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    except FigureError as error:
+        print(f"modulator figures: {error}", file=sys.stderr)
+        sys.exit(1)

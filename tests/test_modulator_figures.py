@@ -1,0 +1,137 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import modulator_figures as mf  # noqa: E402
+
+NAMES = ["time"] + mf.CODE_BITS + [name for pair in mf.OUTPUTS for name in pair] + \
+        [name for pair in mf.SOURCES for name in pair] + ["v(ibias)"]
+
+
+def waveform(code_of_cycle, vdd=1.2, cycles=160, outputs=None, currents=None):
+    """Piecewise-constant CODE bits that change at each CLK fall, as the sequencer drives them."""
+    time = []
+    rows = []
+    outputs = outputs or [(0.6, 0.6)] * 3
+    currents = currents or {}
+    for cycle in range(1, cycles + 2):
+        for offset in (0.0, 18.8e-9, 18.9e-9):
+            t = (cycle - 1) * mf.PERIOD + offset
+            if t > cycles * mf.PERIOD:
+                break
+            current_cycle = cycle if offset >= 18.9e-9 else cycle - 1
+            code = code_of_cycle(current_cycle) if current_cycle >= 1 else 0
+            row = {"time": t}
+            for weight, name in enumerate(mf.CODE_BITS):
+                row[name] = vdd if (code >> weight) & 1 else 0.0
+            for (positive, negative), (vp, vn) in zip(mf.OUTPUTS, outputs):
+                row[positive], row[negative] = vp, vn
+            for voltage, current in mf.SOURCES:
+                row[voltage] = {"v(vdd_src)": vdd, "v(refp_src)": 1.0, "v(refn_src)": 0.2,
+                                "v(vcm_src)": 0.6, "v(vcmi_src)": 0.2}[voltage]
+                row[current] = currents.get(current, 0.0)
+            row["v(ibias)"] = 0.5
+            time.append(t)
+            rows.append([row[name] for name in NAMES])
+    return np.array(rows)
+
+
+def write(folder, data, vin=0.3, names=NAMES):
+    with open(os.path.join(folder, "modulator.dat"), "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    with open(os.path.join(folder, "modulator.vin"), "w") as handle:
+        handle.write(f"vin {vin}\n")
+
+
+def run(folder, capsys):
+    mf.main(str(folder))
+    printed = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines() if " = " in line}
+
+
+def test_ideal_code_ends_and_middle():
+    assert mf.ideal_code(0.0) == pytest.approx(3.5)
+    assert mf.ideal_code(0.6) == pytest.approx(7.0)
+    assert mf.ideal_code(-0.3) == pytest.approx(1.75)
+
+
+def test_alternating_codes_give_known_error(tmp_path, capsys):
+    # codes 5 and 6 alternate, mean 5.5 against the ideal 5.25 at +0.3 V
+    write(tmp_path, waveform(lambda cycle: 5 + cycle % 2), vin=0.3)
+    figures = run(tmp_path, capsys)
+    assert figures["dc_error_pct"] == pytest.approx(0.25 / 7 * 100, rel=1e-6)
+
+
+def test_sign_of_input_matters(tmp_path, capsys):
+    # the same codes read against -0.3 V are far off, so a lost sign cannot pass
+    write(tmp_path, waveform(lambda cycle: 5 if cycle % 4 else 6), vin=-0.3)
+    figures = run(tmp_path, capsys)
+    assert figures["dc_error_pct"] == pytest.approx((5.25 - 1.75) / 7 * 100, rel=1e-6)
+
+
+def test_window_is_cycles_33_to_160(tmp_path, capsys):
+    # a wrong code before cycle 33 must not count, one inside must
+    write(tmp_path, waveform(lambda cycle: 0 if cycle <= 32 else 4), vin=0.0)
+    assert run(tmp_path, capsys)["dc_error_pct"] == pytest.approx(0.5 / 7 * 100, rel=1e-6)
+    write(tmp_path, waveform(lambda cycle: 0 if cycle == 33 else 4), vin=0.0)
+    assert run(tmp_path, capsys)["dc_error_pct"] == pytest.approx(abs(4 * 127 / 128 - 3.5) / 7 * 100, rel=1e-6)
+
+
+def test_code_sampled_after_clock_fall(tmp_path, capsys):
+    # the code of a cycle appears at its CLK fall, so reading before it would lag by one cycle
+    write(tmp_path, waveform(lambda cycle: 7 if cycle == 160 else 3), vin=0.0)
+    assert run(tmp_path, capsys)["dc_error_pct"] == pytest.approx(abs(3 + 4 / 128 - 3.5) / 7 * 100, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_startup_takes_the_worst_integrator(tmp_path, capsys, order):
+    outputs = [(0.62, 0.60), (0.56, 0.58), (0.6, 0.6)]
+    if order:
+        outputs = outputs[::-1]
+    write(tmp_path, waveform(lambda cycle: 3, outputs=outputs), vin=0.0)
+    assert run(tmp_path, capsys)["startup_cm_mv"] == pytest.approx(30.0, rel=1e-6)
+
+
+def test_power_counts_sources_and_sign(tmp_path, capsys):
+    # 1 mA out of VDD at 1.2 V, 0.1 mA out of VREFP at 1.0 V and 10 uA into the bias at 0.5 V
+    currents = {"i(vvdd)": -1e-3, "i(vrefp)": -1e-4}
+    write(tmp_path, waveform(lambda cycle: 3, currents=currents), vin=0.0)
+    assert run(tmp_path, capsys)["power_mw"] == pytest.approx(1.2 + 0.1 + 0.005, rel=1e-6)
+
+
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(mf.FigureError):
+        mf.main(str(tmp_path))
+
+
+def test_missing_column_fails(tmp_path):
+    data = waveform(lambda cycle: 3)
+    write(tmp_path, data[:, :-1], names=NAMES[:-1])
+    with pytest.raises(mf.FigureError):
+        mf.main(str(tmp_path))
+
+
+def test_garbled_output_fails(tmp_path):
+    write(tmp_path, waveform(lambda cycle: 3))
+    with open(os.path.join(tmp_path, "modulator.dat"), "a") as handle:
+        handle.write("1.0e-6 garbage\n")
+    with pytest.raises(mf.FigureError):
+        mf.main(str(tmp_path))
+
+
+def test_short_run_fails(tmp_path):
+    write(tmp_path, waveform(lambda cycle: 3, cycles=100))
+    with pytest.raises(mf.FigureError):
+        mf.main(str(tmp_path))
+
+
+def test_missing_input_value_fails(tmp_path):
+    write(tmp_path, waveform(lambda cycle: 3))
+    os.remove(os.path.join(tmp_path, "modulator.vin"))
+    with pytest.raises(mf.FigureError):
+        mf.main(str(tmp_path))

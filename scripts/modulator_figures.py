@@ -13,6 +13,8 @@ LEVELS = 7
 FULL_SCALE = 0.6
 VCM = 0.6
 IBIAS = 10e-6
+STATE_OFFSET = 5.5e-9   # integrators hold in PH1F, before the chopper moves on the CLK rise
+GAINS = (1.0, 0.5, 0.25)
 
 CODE_BITS = ["v(code0)", "v(code1)", "v(code2)"]
 OUTPUTS = [("v(xdut.y1p)", "v(xdut.y1n)"), ("v(xdut.y2p)", "v(xdut.y2n)"), ("v(xdut.y3p)", "v(xdut.y3n)")]
@@ -104,6 +106,34 @@ def power_mw(columns, start, stop):
     return np.trapezoid(delivered, time[window]) / (time[window][-1] - time[window][0]) * 1e3
 
 
+def states(columns, times):
+    """Differential integrator outputs at the given instants, one row per integrator."""
+    time = column(columns, "time")
+    return np.array([np.interp(times, time, column(columns, positive)) -
+                     np.interp(times, time, column(columns, negative))
+                     for positive, negative in OUTPUTS])
+
+
+def state_error_pct(outputs, code, vin):
+    """Worst integrator's rms step error against the loop equations, in % of its rms step.
+
+    outputs[k][n] is integrator k's output held in cycle n and code[n] the code decided from it.
+    Each step is predicted from the recorded previous state, so a dead or wrongly wired
+    integrator shows even where the mean code is right.
+    """
+    feedback = (2 * np.asarray(code) - LEVELS) / LEVELS * FULL_SCALE
+    inputs = [vin - feedback[:-1], outputs[0][:-1], outputs[1][:-1]]
+    worst = 0.0
+    for gain, output, driving in zip(GAINS, outputs, inputs):
+        measured = np.diff(output)
+        predicted = gain * driving
+        scale = np.sqrt(np.mean(predicted ** 2))
+        if scale == 0:
+            raise FigureError("an integrator has no predicted step to compare with")
+        worst = max(worst, np.sqrt(np.mean((measured - predicted) ** 2)) / scale * 100)
+    return worst
+
+
 def read_vin(path):
     if not os.path.isfile(path):
         raise FigureError(f"no input value at {path}")
@@ -118,12 +148,14 @@ def main(folder):
     vin = read_vin(os.path.join(folder, "modulator.vin"))
     values = codes(columns, sample_times())
     mean = values.mean()
+    held = states(columns, sample_times() - SAMPLE_OFFSET + STATE_OFFSET)
     start = (FIRST_CYCLE - 1) * PERIOD
     stop = LAST_CYCLE * PERIOD
     print(f"mean code {mean:.5f} over cycles {FIRST_CYCLE} to {LAST_CYCLE}, ideal {ideal_code(vin):.5f}")
     print(f"dc_error_pct = {dc_error_pct(mean, vin):.6f}")
     print(f"startup_cm_mv = {startup_cm_mv(columns, start):.4f}")
     print(f"power_mw = {power_mw(columns, start, stop):.5f}")
+    print(f"state_error_pct = {state_error_pct(held, values, vin):.3f}")
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ def waveform(code_of_cycle, vdd=1.2, cycles=160, outputs=None, currents=None):
     """Piecewise-constant CODE bits that change at each CLK fall, as the sequencer drives them."""
     time = []
     rows = []
-    outputs = outputs or [(0.6, 0.6)] * 3
+    outputs = outputs or [(0.61, 0.6), (0.6, 0.605), (0.602, 0.6)]
     currents = currents or {}
     for cycle in range(1, cycles + 2):
         for offset in (0.0, 18.8e-9, 18.9e-9):
@@ -90,7 +90,7 @@ def test_code_sampled_after_clock_fall(tmp_path, capsys):
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_startup_takes_the_worst_integrator(tmp_path, capsys, order):
-    outputs = [(0.62, 0.60), (0.56, 0.58), (0.6, 0.6)]
+    outputs = [(0.62, 0.60), (0.56, 0.58), (0.605, 0.6)]
     if order:
         outputs = outputs[::-1]
     write(tmp_path, waveform(lambda cycle: 3, outputs=outputs), vin=0.0)
@@ -135,3 +135,50 @@ def test_missing_input_value_fails(tmp_path):
     os.remove(os.path.join(tmp_path, "modulator.vin"))
     with pytest.raises(mf.FigureError):
         mf.main(str(tmp_path))
+
+
+def loop_states(vin, cycles=128, gains=mf.GAINS):
+    """States and codes that follow the loop equations exactly, with an ideal 3-bit quantizer."""
+    a1, a2, a3 = 0.8004, 0.2902, 0.0453
+    x = [0.0, 0.0, 0.0]
+    outputs, code = [], []
+    for _ in range(cycles):
+        y = [gains[0] * x[0], gains[0] * gains[1] * x[1], gains[0] * gains[1] * gains[2] * x[2]]
+        w = vin + a1 * x[0] + a2 * x[1] + a3 * x[2]
+        n = int(np.clip(np.floor(w / 0.1714 + 4), 0, 7))
+        outputs.append(y)
+        code.append(n)
+        v = (2 * n - 7) / 7 * 0.6
+        x = [x[0] + vin - v, x[1] + x[0], x[2] + x[1]]
+    return np.array(outputs).T, np.array(code)
+
+
+def test_state_error_zero_for_ideal_loop():
+    outputs, code = loop_states(0.2)
+    assert mf.state_error_pct(outputs, code, 0.2) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_state_error_finds_dead_second_integrator():
+    outputs, code = loop_states(0.2)
+    outputs[1] = 0.001
+    assert mf.state_error_pct(outputs, code, 0.2) >= 100.0 - 1e-9
+
+
+def test_state_error_finds_halved_gain_and_sign():
+    outputs, code = loop_states(0.2)
+    halved = outputs.copy()
+    halved[0] = outputs[0] / 2
+    assert mf.state_error_pct(halved, code, 0.2) >= 50.0
+    assert mf.state_error_pct(outputs, code, -0.2) > 10.0
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_state_error_takes_the_worst_integrator(order):
+    # scaling y2 and y3 together leaves int3's step consistent, so each integrator's error is set apart:
+    # order 0 gives int2 20 % and int3 10 %, order 1 gives int2 10 % and int3 30 %
+    outputs, code = loop_states(0.1)
+    damaged = outputs.copy()
+    common, extra, expected = ((1.2, 1.1, 20.0), (1.1, 1.3, 30.0))[order]
+    damaged[1] = outputs[1] * common
+    damaged[2] = outputs[2] * common * extra
+    assert mf.state_error_pct(damaged, code, 0.1) == pytest.approx(expected, rel=1e-6)

@@ -6,6 +6,8 @@ hulmod whole modulator on transistors, DC input
 .include $ROOT/cells/hulmod_flash.spice
 
 .param vin=0.3
+* XSPICE parts would cut trtol to 1 and more than double the run time
+.option xtrtol=7
 .csparam vin={vin}
 .param period=25n
 .param ramp=100n

@@ -23,7 +23,7 @@ XCY3N Y3N VSS cparasitic c=6f
 * quantizer and feedback
 XFLASH INP INN Y1P Y1N Y2P Y2N Y3P Y3N P1 P1B P2 P2B CK CKB VREFP VREFN
 + T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 VDD VSS hulmod_flash
-XDAC T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 P1 P2 P2DB SUMP SUMN
+XDAC T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 P1 P2 CKB SUMP SUMN
 + VREFP VREFN VCMI VDD VSS hulmod_dac
 
 * sequencer, compiled from rtl/hulmod_seq.sv into d_cosim

@@ -1,18 +1,19 @@
-.subckt hulmod_dac T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 P1 P2 P2DB SUMP SUMN
+.subckt hulmod_dac T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 P1 P2 CKB SUMP SUMN
 + VREFP VREFN VCMI VDD VSS
 
-* switched reference rails, VREFP only while PH2FD is high
-* the rail inverter sets the release edge of every unit, so all units move on the PH2F rise
-* and return after the top plates have opened
-XRPP RAILP P2DB VREFP VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ seven units through 10 ohm reference, tau well under 1 ns
-XRPN RAILP P2DB VREFN VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ return to VREFN within the 0.5 ns gap
-XRNP RAILN P2DB VREFP VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as RAILP
-XRNN RAILN P2DB VREFN VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as RAILP
+* switched reference rails, VREFP from the PH2F rise to the next CLK rise
+* the rails return only after the top plates are back on VCMI, because a plate left floating
+* would be pushed below ground and bleed the summing node through its switches
+XGATE RAILG P2 CKB VDD VSS sg13g2_nor2_1
+XRPP RAILP RAILG VREFP VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ seven units through 10 ohm reference, tau well under 1 ns
+XRPN RAILP RAILG VREFN VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ back to VREFN at the CLK rise, with the top plates on VCMI
+XRNP RAILN RAILG VREFP VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as RAILP
+XRNN RAILN RAILG VREFN VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as RAILP
 XCRP RAILP VSS cparasitic c=8f $ rail wire along seven units
 XCRN RAILN VSS cparasitic c=8f $ rail wire along seven units
 
 * unit drivers, P side follows T and N side its complement
-* the latch output changes in PH1F while every rail sits at VREFN, so no unit moves at decision time
+* a unit whose latch changes at the CLK rise moves only while its top plate sits on VCMI
 XDP0 BP0 TB0 RAILP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 37 fF unit settles in tens of ps
 XDN0 BP0 TB0 VREFN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds VREFN against top-plate coupling
 XDP1 BP1 TB1 RAILP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as unit 0

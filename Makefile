@@ -3,7 +3,7 @@ CONFIG  := signoff/hulmod.toml
 COSIM   := build/cosim/hulmod_seq_cosim.so
 RTL     := rtl/hulmod_seq.sv rtl/hulmod_seq_cosim.v
 
-.PHONY: all cosim lint test unit signoff modulator clean
+.PHONY: all cosim lint test unit signoff modulator switches clean
 
 all: cosim
 
@@ -30,6 +30,19 @@ test: lint unit signoff
 
 modulator: cosim
 	$(SIGNOFF) sim $(CONFIG) modulator --corner tt --at vin=0.3
+
+switches:
+	@for setting in "ss_cold mos_ss -40" "ss_hot mos_ss 105" "ff_hot mos_ff 105"; do \
+		set -- $$setting; dir=build/switches/$$1; \
+		rm -rf $$dir && mkdir -p $$dir || exit 1; \
+		cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$dir/; \
+		{ sed -n 1p benches/switches.sp; \
+		  echo ".lib cornerMOSlv.lib $$2"; echo ".temp $$3"; echo ".param vdd=1.08"; \
+		  sed 1d benches/switches.sp; } > $$dir/run.sp; \
+		(cd $$dir && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1) || { cat $$dir/run.log; exit 1; }; \
+		if grep -qi "error" $$dir/run.log; then grep -i "error" $$dir/run.log; exit 1; fi; \
+		echo "$$1 ($$2, 1.08 V, $$3 C)"; grep "_ohm = " $$dir/run.log; \
+	done
 
 clean:
 	rm -rf build

@@ -5,13 +5,14 @@ sized from the same area and perimeter formula as the 15.2 um bank capacitor kee
 bank to unit at 9.333 within 0.2 % across the capacitor corners, so the full scale of the loop is
 0.6 V differential with VREFP - VREFN = 0.8 V.
 
-Each unit's bottom plate is driven by a small inverter whose PMOS source is a switched rail and
-whose NMOS source is VREFN. The rail of each side is itself an inverter between VREFP and VREFN,
-driven by PH2FD inverted (P2DB), so it sits at VREFP only while PH2FD is high. A P-side unit
-follows its latch output T and an N-side unit follows TB. The latch output changes in mid-PH1F,
-when every rail is at VREFN, so a decision never moves a plate. All units that hold a one rise
-together on the PH2F edge and return when PH2FD falls, after the top plates have left the summing
-node on the PH2F fall.
+Each unit's bottom plate has a PMOS to a switched rail and two NMOS to VREFN, one gated by the
+unit's latch output and one by the rail control. The rail of each side is an inverter between
+VREFP and VREFN whose input (RAILG) is NOR(P2, CKB), so the rail sits at VREFP from the PH2F rise
+to the next CLK rise. A P-side unit follows its latch output T and an N-side unit follows TB. All
+units that hold a one rise together on the PH2F edge. They return at the next CLK rise, after the
+top plates have left the summing node on the PH2F fall and come back to VCMI on the PH1F rise, and
+the latch outputs change only after that edge, so a decision never moves a plate that is on the
+summing node.
 
 The top plates of each side are joined. They sit on VCMI through an NMOS during PH1F and reach
 the summing node through an NMOS during PH2F, so no DAC switch passes a mid-rail voltage.
@@ -20,9 +21,24 @@ the summing node through an NMOS during PH2F, so no DAC switch passes a mid-rail
 |---|---|
 | unit capacitor | 37.4 fF (typical), 7 per side |
 | charge per unit | 29.9 fC at 0.8 V |
-| MOSFETs | 32 |
+| MOSFETs | 54 (including one kit NOR2) |
 
 ## Design notes
+
+The first rail returned to VREFN on the PH2FD fall, after the top plates had opened, as the plan
+has it for the reference switches. The floating top plates were then pushed down by up to 0.8 V
+times the share of units that held a one, below ground, and the top-plate switches and junctions
+returned part of the charge from the summing node. The rails now return at the next CLK rise,
+when the top plates sit on VCMI again.
+
+Each unit was first a plain inverter between the rail and VREFN. When the rail fell, the PMOS could
+not pull a plate below about 0.55 V, and the plate stayed there until its latch changed. The next
+release then moved it by less than 0.8 V. In the whole-modulator run at typical (vin = 0.3 V) the
+DAC delivered 0.70 to 0.74 of its charge and the mean code read 6.06 against the ideal 5.25
+(11.6 % of full scale). A charge bench of the DAC alone (seven units, a held summing node) showed
+the same loss, history-dependent, of up to 24 fC per side in a cycle. A second NMOS gated by the
+rail control now takes every plate to VREFN while the rail is low, and the same bench gives
+29.90 fC per unit in every cycle.
 
 Gating each unit with a NAND2 of PH2FD and the latch output gives the same timing but needs
 fourteen kit NAND2 cells (56 MOSFETs). The whole-modulator transient is paid per MOSFET (about

@@ -30,6 +30,7 @@ test: lint unit signoff
 
 modulator: cosim
 	$(SIGNOFF) sim $(CONFIG) modulator --corner tt --at vin=0.3
+	cat build/signoff/hulmod.sim.modulator/spec/modulator/tt_vin_0.3/post.log
 
 switches:
 	@for setting in "ss_cold mos_ss -40" "ss_hot mos_ss 105" "ff_hot mos_ff 105"; do \

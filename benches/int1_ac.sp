@@ -101,8 +101,8 @@ lsp sp vcmi 1e9
 lsn sn vcmi 1e9
 bsv sv 0 v = v(ibias) + 5*((v(op)+v(on))/2 - v(vcm))
 lsv sv xo.vctl 1e9
-.nodeset v(xo.tail)=0.75 v(xo.fa)=0.3 v(xo.fb)=0.3 v(xo.sa)=0.15 v(xo.sb)=0.15 v(op)=0.6 v(on)=0.6 v(xo.vctl)=0.45
-.nodeset v(ibias)=0.5 v(xo.vcs)=0.6 v(xo.vcn)=0.75 v(xo.vbp)=0.6 v(xo.vcp)=0.35 v(xo.pa)=0.85 v(xo.pb)=0.85 v(sp)=0.2 v(sn)=0.2
+.nodeset v(xo.tail)=0.7 v(xo.fa)=0.25 v(xo.fb)=0.25 v(xo.ibr)=0.25 v(xo.gna)=0.55 v(xo.gnb)=0.55 v(xo.gsa)=0.75 v(xo.gsb)=0.75 v(op)=0.6 v(on)=0.6 v(xo.vctl)=0.37
+.nodeset v(ibias)=0.37 v(xo.vcs)=0.66 v(xo.vbp)=0.65 v(xo.vcp)=0.4 v(xo.pa)=0.9 v(xo.pb)=0.9 v(sp)=0.2 v(sn)=0.2
 .ends loop
 
 * specification's configuration, real PH1F (hold) and real PH2F states
@@ -125,7 +125,7 @@ xgcn gon 0 cap_cmim w=15.2u l=15.2u
 bgsv gsv 0 v = v(gib) + 5*((v(gop)+v(gon))/2 - v(vcm))
 lgsv gsv xg.vctl 1e9
 
-.nodeset v(xg.vctl)=0.45
+.nodeset v(xg.vctl)=0.37 v(xg.fa)=0.25 v(xg.fb)=0.25 v(xg.ibr)=0.25 v(xg.gna)=0.55 v(xg.gnb)=0.55 v(xg.gsa)=0.75 v(xg.gsb)=0.75 v(gop)=0.6 v(gon)=0.6 v(gib)=0.37
 
 .control
 set num_threads=1
@@ -186,5 +186,21 @@ echo "dc_gain_db = $&dc_gain_db"
 echo "pm_dm_deg = $&pm_dm_deg"
 echo "pm_cm_deg = $&pm_cm_deg"
 echo "pm_phases_deg = $&pm_phases_deg"
+
+* open-loop gain at the ends of the 0.2 V swing per side, from a dc sweep of the open-loop copy
+dc vgp -4m 4m 20u
+let vod = v(gop) - v(gon)
+let gsw = db(abs(deriv(vod)/deriv(v(gp))))
+let xhi = 1
+let xlo = 1
+meas dc xhi when vod=0.4
+meas dc xlo when vod=-0.4
+let swing_gain_db = -999
+if xhi < 0.5 and xlo < 0.5
+  meas dc ghi find gsw at=xhi
+  meas dc glo find gsw at=xlo
+  let swing_gain_db = min(ghi, glo)
+end
+echo "swing_gain_db = $&swing_gain_db"
 .endc
 .end

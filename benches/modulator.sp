@@ -7,7 +7,8 @@ hulmod whole modulator on transistors, DC input
 
 .param vin=0.3
 * XSPICE parts would cut trtol to 1 and more than double the run time
-.option xtrtol=7
+* a 1 Tohm shunt on every node keeps the supply ramp from stalling on floating capacitor islands
+.option xtrtol=7 rshunt=1e12
 .csparam vin={vin}
 .param period=25n
 .param ramp=100n

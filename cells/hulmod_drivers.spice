@@ -1,5 +1,5 @@
 .subckt hulmod_drivers PH1F PH1FD PH2F PH2FD PH1S PH2S CLK SEL0 SEL1 SEL2 SEL3 CHOP
-+ P1 P1B P1D P1DB P2 P2B P2DB P1S P1SB P2S P2SB CK CKB CH CHB
++ P1 P1B P1D P1DB P2 P2B P2DB P1S P1SB P2S P2SB CKB CH CHB
 + TRK0 TRK1 TRK2 TRK3 TRKB0 TRKB1 TRKB2 TRKB3 TOP0 TOP1 TOP2 TOP3
 + REL0 REL1 REL2 REL3 RLB0 RLB1 RLB2 RLB3 VDD VSS
 
@@ -16,13 +16,11 @@ XI1ST P1S P1SB VDD VSS sg13g2_inv_2
 XI2SB P2SB PH2S VDD VSS sg13g2_inv_2
 XI2ST P2S P2SB VDD VSS sg13g2_inv_2
 XICB CKB CLK VDD VSS sg13g2_inv_8
-XICT CK CKB VDD VSS sg13g2_inv_8
 XCP1 P1 VSS cparasitic c=20f $ phase tree to int2, int3, flash and dac
 XCP1B P1B VSS cparasitic c=15f
 XCP2 P2 VSS cparasitic c=20f
 XCP2B P2B VSS cparasitic c=15f
-XCCK CK VSS cparasitic c=20f $ clock tree to seven comparators
-XCCKB CKB VSS cparasitic c=10f
+XCCKB CKB VSS cparasitic c=20f $ clock tree to seven comparators and the dac
 
 * sequencer outputs
 XSB0 SELB0 SEL0 VDD VSS sg13g2_inv_2

@@ -1,4 +1,4 @@
-.subckt hulmod_flash INP INN Y1P Y1N Y2P Y2N Y3P Y3N P1 P1B P2 P2B CK CKB VREFP VREFN T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 VDD VSS
+.subckt hulmod_flash INP INN Y1P Y1N Y2P Y2N Y3P Y3N P1 P1B P2 P2B CKB VREFP VREFN T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 VDD VSS
 
 * summer bottom plates, u
 XUPN INP P1 SUP VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mid-rail gate sized for ss 1.08 V -40 C, seven unit caps per side

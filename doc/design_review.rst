@@ -108,3 +108,42 @@ First review
      - minor
      - RST_N stays low for 8 master cycles and SEL is 0000 during reset.
      - ``startup`` row. The Icarus reset test is not built yet.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 16
+     - Refresh capacitors of the first integrator's common-mode feedback that load the outputs
+       while the packet settles would lower c1 by about 1 % in one cycle of four, and mix shaped
+       quantization noise from fs/4 and fs/2 into the band (about 70.5 dB).
+     - serious
+     - The refresh capacitors of OTA1 are precharged on PH2S and put on the outputs on PH1S,
+       when neither a bank nor the DAC is on the summing node.
+     - the circuit (hulmod_ota1, hulmod_int1). The per-cycle gain measurement (``int1_loop``)
+       and the model's four gains are not built yet.
+   * - 17
+     - The input tracking of the banks lags a moving input by the gate's time constant, whose
+       resistance changes with the input, and no bench with a moving input exists. About
+       -76 dBc of third harmonic at the cold corner, SNDR near 71 dB, unseen by every row.
+     - serious
+     - None yet. A transient bench that samples a 95 kHz, -6 dBFS sine through one bank at every
+       corner, with the harmonics fed to the model, is planned with the model. The bank gates'
+       on-resistance at the corner crossings is recorded in doc/switches.md.
+     - not built yet (``tracking_distortion`` in ``signoff/pending``)
+   * - 18
+     - A wiring fault that leaves the second integrator undriven keeps the loop stable and the
+       mean code right, so the DC rows and the model agreement pass with first-order shaping.
+     - serious
+     - The modulator bench samples y1, y2 and y3 in every cycle and predicts each step from the
+       recorded previous state and code with the loop equations. The worst integrator's rms
+       step error is the figure ``state_error_pct``.
+     - ``loop_states`` row of the project's configuration (at most 10 %, every corner and input)

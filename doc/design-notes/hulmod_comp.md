@@ -6,7 +6,7 @@ The quantizer is a flash of seven comparator slices (hulmod_comp) on one rppd la
 
 The summer gain from each side's u node to its top plate is one third, with the gate and wiring capacitance included. The taps are 28.6 mV apart, so the differential threshold at the top plates is (k - 3) x 57 mV, which is (k - 3) x 0.1714 V at the quantizer input w. Tk is high when w exceeds that threshold, and T0 has the lowest threshold.
 
-The comparator is a StrongARM with a PMOS input pair and an NMOS-reset, followed by a NOR SR latch. The taps sit between 0.257 and 0.429 V, so the input pair has ample gate drive at 1.08 V and the top-plate reset is a single NMOS. The StrongARM evaluates while CLK is high (its tail and reset devices are driven from CKB), and its outputs return low while CLK is low, which leaves the SR latch holding the last decision through PH2F. The flash's CK port is not used inside the cell.
+The comparator is a StrongARM with a PMOS input pair and an NMOS-reset, followed by a NOR SR latch. The taps sit between 0.257 and 0.429 V, so the input pair has ample gate drive at 1.08 V and the top-plate reset is a single NMOS. The StrongARM evaluates while CLK is high (its tail and reset devices are driven from CKB), and its outputs return low while CLK is low, which leaves the SR latch holding the last decision through PH2F.
 
 The ladder is 28 identical rppd units (2 x 2 um) between VREFP and VREFN, about 89 to 97 uA over the corners (0.08 mW). Taps R0 to R6 are units 2 to 8 above VREFN, and each tap is decoupled by a 0.39 pF cap_cmim.
 
@@ -67,8 +67,15 @@ At ss, 1.08 V, -40 C the outer slices failed comp_tran and slice 0 read 4.7 mV o
 
 The offset search stopped at the cold corner because the SR latch output read -0.5 uV when low and the check for a missing reading tested for a negative value. The check now looks for the -1 sentinel alone.
 
+The PMOS halves of the u and y1 summer gates were first drawn as one finger of 16 um and 12 um.
+The kit's sg13_lv models are fitted for widths of 10 um or less per finger, and a 16 um PMOS in one
+finger carries 13 % less current than the same width in two fingers, so those four devices are now
+two fingers each. comp_tran carries its own copy of the flash's summer switches, which follows
+the cell.
+
 ## Open points
 
 The outer slices carry a systematic threshold error. At the fast corner, comp_offset reads -3.7 mV at the top plates (11 mV at u) for slice 0, while the plates in comp_tran show only about 1.2 mV, which is the charge injected by the two reset switches at taps 171 mV apart. The rest is not yet explained. comp_tran always toggles the latch and comp_offset never does, so a decision-dependent memory through the input pair's gate charge, which the reset switch must remove in the 5.75 ns after the CLK fall, is the first suspect. The error is noise-shaped in the loop and far below the 57 mV step.
 
 The offset sigma of 8.5 mV leaves little margin. A larger input pair would need a larger summer unit to keep the gain at one third.
+

@@ -14,7 +14,7 @@ any switch sees them.
 | RLBk | PH2FD and SELk | bank bottom plate to VREFN |
 | P1, P1B, P1D, P1DB, P2, P2B, P2DB | buffered PH1F, PH1FD, PH2F and PH2FD | int2, int3, flash, DAC |
 | P1S, P1SB, P2S, P2SB | buffered PH1S and PH2S | OTA1 common-mode refresh |
-| CK, CKB | buffered CLK | comparators |
+| CKB | inverted CLK | comparators and DAC rails |
 | CH, CHB | buffered CHOP | OTA1 choppers |
 
 The gating keeps each bank's sampling instant on the PH1F and PH1FD falls themselves, because SEL

@@ -41,7 +41,7 @@ def load(path):
     if not np.all(np.isfinite(data)):
         raise FigureError(f"{path} holds a value that is not a number")
     columns = {name.lower(): data[:, index] for index, name in enumerate(names)}
-    if np.any(np.diff(columns[names[0].lower()]) <= 0):
+    if np.any(np.diff(columns[names[0].lower()]) < 0):
         raise FigureError(f"time in {path} does not increase")
     return columns
 

@@ -3,7 +3,7 @@ CONFIG  := signoff/hulmod.toml
 COSIM   := build/cosim/hulmod_seq_cosim.so
 RTL     := rtl/hulmod_seq.sv rtl/hulmod_seq_cosim.v
 
-.PHONY: all cosim lint test unit signoff modulator switches clean
+.PHONY: all cosim lint test unit signoff modulator switches plots clean
 
 all: cosim
 
@@ -44,6 +44,11 @@ switches:
 		if grep -qi "error" $$dir/run.log; then grep -i "error" $$dir/run.log; exit 1; fi; \
 		echo "$$1 ($$2, 1.08 V, $$3 C)"; grep "_ohm = " $$dir/run.log; \
 	done
+
+# needs matplotlib and a finished signoff run
+plots:
+	python3 scripts/plot_modulator.py build/signoff/hulmod/spec/modulator/tt_vin_0.3 doc/plots/modulator_tt.png \
+		"hulmod at tt, vin = 0.3 V, schematic (signoff run, modulator bench)"
 
 clean:
 	rm -rf build

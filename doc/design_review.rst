@@ -32,14 +32,15 @@ First review
        on overdrive (about 53 uV in band at the slow corner).
      - serious
      - The latched code moves every unit on the common PH2F edge. The unit drivers follow the
-       latch while their rail is at VREFN, and the rail rises only in PH2FD.
+       latch while their rail is at VREFN, and the rail rises on the PH2F edge.
      - whole-circuit transient (``modulator``). The metastability rate in the model is not
        built yet.
    * - 3
      - Reference and top-plate switches of the DAC opened on the same edge through different
        drivers, so gate charge landed on plates still on the summing node.
      - serious
-     - The reference rail returns on PH2FD, after the top plates open on PH2F.
+     - The reference rails return at the next CLK rise, after the top plates have left the
+       summing node on the PH2F fall and are back on VCMI.
      - ``dc_accuracy`` at every corner
    * - 4
      - OTA1's 1/f noise was not budgeted (about 52 uV in band).
@@ -50,7 +51,9 @@ First review
      - OTA1's 70 MHz bandwidth ignored the feedback factor of about 0.33 and could not settle in
        40 ns.
      - serious
-     - OTA1 is sized for 130 MHz at a feedback factor of 0.33.
+     - OTA1 is sized with the feedback factor of 0.33 in its bench. It reaches about 116 MHz at
+       typical, short of the plan's 130 MHz, and settles to 0.05 % in 25 ns at the slow and cold
+       corners, against the 40 ns row.
      - ``int1_settling`` (``int1_step``)
    * - 6
      - Mid-rail switches at ss, 1.08 V, -40 C reach tens of kilohms and could not settle a

@@ -31,7 +31,56 @@ feed-forward. Its noise transfer function at the master rate is
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/hulmod.toml` (the last step of `make test`)
+on the schematic netlists, with estimated wire loads, at the corners tt (1.2 V, 27 C), slow (ss,
+1.08 V, 105 C), cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C). "Where" names the corner
+and input of the worst figure. The last row is the project's own check of the loop equations.
+Rows that show no figure belong to parts not built yet and are listed in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| first-integrator OTA DC gain | at least 60 | 64.921 | dB | slow | 64.921 | 69.947 | met on the schematic |
+| first-integrator differential loop phase margin, integrating, loaded by its next stage | at least 55 | 86.757 | deg | fast | 86.757 | 100.29 | met on the schematic |
+| first-integrator CMFB loop phase margin, switched capacitors held in one phase | at least 55 | 87.292 | deg | fast | 87.292 | 95.847 | met on the schematic |
+| first-integrator lowest differential and CMFB loop phase margin in the real PH1F and PH2F switch states | at least 55 | 71.244 | deg | cold | 71.244 | 83.1 | met on the schematic |
+| first integrator to 0.05% of its own final value after a 0.4 V step | at most 40 | 25.296 | ns | cold | 24.089 | 25.296 | met on the schematic |
+| second-integrator differential loop phase margin | at least 55 | 86.66 | deg | fast | 86.66 | 99.92 | met on the schematic |
+| second-integrator CMFB loop phase margin | at least 55 | 91.044 | deg | tt | 91.044 | 91.549 | met on the schematic |
+| third-integrator differential loop phase margin | at least 55 | 82.367 | deg | fast | 82.367 | 91.1 | met on the schematic |
+| third-integrator CMFB loop phase margin | at least 55 | 91.162 | deg | tt | 91.162 | 92.114 | met on the schematic |
+| second-integrator lowest differential and CMFB loop phase margin in the real PH1F and PH2F switch states | at least 55 | 82.233 | deg | fast | 82.233 | 84.774 | met on the schematic |
+| third-integrator lowest differential and CMFB loop phase margin in the real PH1F and PH2F switch states | at least 55 | 79.284 | deg | fast | 79.284 | 81.924 | met on the schematic |
+| second integrator to 0.5% of its own final value after a 0.4 V step | at most 10 | 7.7707 | ns | slow | 4.5388 | 7.7707 | met on the schematic |
+| third integrator to 0.5% of its own final value after a 0.4 V step | at most 10 | 6.1476 | ns | cold | 2.9148 | 6.1476 | met on the schematic |
+| comparator decision at 5 mV overdrive | at most 2 | 1.4725 | ns | cold | 0.38274 | 1.4725 | met on the schematic |
+| comparator offset sigma before any trim | at most 10 | 8.4803 | mV | tt, sigma of 30 samples | 8.4803 | 8.4803 | met on the schematic |
+| mean code over 128 master cycles after 32 start-up cycles, against the ideal, at -0.5, 0 and +0.5 of full scale | at most 1 | 0.11161 | % FSR | tt vin=0.3 | 0 | 0.11161 | met on the schematic |
+| mean code over 128 master cycles after 32 start-up cycles, against the ideal, at -0.5, 0 and +0.5 of full scale | at most 1 | 0.11161 | % FSR | tt vin=0.3 | 0 | 0.11161 | met on the schematic |
+| worst integrator output common-mode error at the end of the 32 start-up cycles after the supply ramp | at most 50 | 37.255 | mV | cold vin=0.3 | 17.722 | 37.255 | met on the schematic |
+| power from every supply and reference, on transistors | at most 2.6 | 0.90941 | mW | tt vin=0.0 | 0.90918 | 0.90941 | met on the schematic |
+| model mean code against the transistors' at the same DC input | at most 1 |  | % FSR |  |  |  | not measured |
+| model SNDR in 300 kHz at -6 dBFS, nominal DAC matching, noise from .noise estimates | at least 72 |  | dB |  |  |  | not measured |
+| model SNDR in 300 kHz at -2 dBFS | at least 76 |  | dB |  |  |  | not measured (stretch) |
+| model SNDR in 300 kHz at -6 dBFS with a fixed-seed DAC mismatch | at least 66 |  | dB |  |  |  | not measured (stretch) |
+| failed checks of the self-checking sequencer bench | at most 0 |  | checks |  |  |  | not measured |
+| outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| routing and DRC violations of the sequencer in the kit's OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
+| setup slack at the slow Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| hold slack at the slow Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| setup slack at the fast Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| hold slack at the fast Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst integrator's rms step error against the loop equations, each step predicted from the recorded previous state and code | at most 10 | 8.348 | % | cold vin=0.3 | 1.517 | 8.348 | met on the schematic |
+
+![Integrator outputs and output code of the whole modulator at tt with vin = 0.3 V](doc/plots/modulator_tt.png)
+
+The plot shows the first 160 master cycles of the whole-modulator run at tt with vin = 0.3 V
+(schematic, from the signoff run above, drawn by `make plots` with scripts/plot_modulator.py).
+The grey band is the supply ramp, the 8 cycles of reset and the rest of the 32 start-up cycles.
+The mean code over cycles 33 to 160 is 5.258 against the ideal 5.250.
+
+One whole-modulator run (one corner, one input, 4 us) has 523 MOSFETs and took 395 to 467 s of
+ngspice analysis time on one thread in that signoff run, with twelve such runs sharing the
+machine's eight cores. The whole `signoff run` took about 16 minutes there.
 
 ## Blocks
 

@@ -27,20 +27,18 @@ the summing node through an NMOS during PH2F, so no DAC switch passes a mid-rail
 
 The first rail returned to VREFN on the PH2FD fall, after the top plates had opened, as the plan
 has it for the reference switches. The floating top plates were then pushed down by up to 0.8 V
-times the share of units that held a one, below ground, and the top-plate switches and junctions
-returned part of the charge from the summing node. The rails now return at the next CLK rise,
-when the top plates sit on VCMI again.
+times the share of units that held a one, below ground, where the top-plate switches and junctions
+can return charge from the summing node. The rails now return at the next CLK rise, when the top
+plates sit on VCMI again.
 
-Each unit was first a plain inverter between the rail and VREFN. When the rail fell, the PMOS could
-not pull a plate below about 0.55 V, and the plate stayed there until its latch changed. The next
-release then moved it by less than 0.8 V. In the whole-modulator run at typical (vin = 0.3 V) the
-DAC delivered 0.70 to 0.74 of its charge and the mean code read 6.06 against the ideal 5.25
-(11.6 % of full scale). A charge bench of the DAC alone (seven units, a held summing node) showed
-the same loss, history-dependent, of up to 24 fC per side in a cycle. A second NMOS gated by the
-rail control now takes every plate to VREFN while the rail is low, and the same bench gives
-29.90 fC per unit in every cycle.
-
-Gating each unit with a NAND2 of PH2FD and the latch output gives the same timing but needs
-fourteen kit NAND2 cells (56 MOSFETs). The whole-modulator transient is paid per MOSFET (about
-4 us of CPU for each MOSFET evaluation, measured here on a chain of 100 kit inverters), so the
-switched rail, which needs four MOSFETs, was chosen instead.
+That alone did not mend the loop gain. Each unit was a plain inverter between its rail and VREFN,
+and when the rail fell the PMOS could not pull a plate below about 0.55 V, so the plate stayed
+there until its latch changed and the next release moved it by less than 0.8 V. In the
+whole-modulator run at typical with vin = 0.3 V (modulator bench, schematic), the first integrator's
+DAC term was 0.70 of its ideal with the first rail and 0.74 with the later rail, and the mean code
+read 6.06 and 6.23 against the ideal 5.25 (11.6 % and 13.5 % of full scale). A charge bench of the
+DAC alone (seven units per side into a summing node held at 0.15 V, a scratch run outside the
+signoff configuration) showed the same history-dependent loss, up to 26 fC per side in one cycle.
+A second NMOS gated by the rail control now takes every plate to VREFN while the rail is low. The
+same bench then gave 29.90 fC per unit in every cycle, and the whole-modulator run met its DC rows
+at every corner.

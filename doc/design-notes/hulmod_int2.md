@@ -33,7 +33,16 @@ The outputs carry 8 fF of estimated wiring, the summing nodes 4 fF and the botto
 
 ## Summing-node common mode
 
-Because the bottom plates are shorted rather than driven in PH2F, the sampling capacitors carry almost no common-mode charge, and nothing but their bottom-plate parasitics pulls the summing nodes toward VCMI. The summing-node common mode therefore follows every change of the output common mode through the integrating capacitors and returns to VCMI only over hundreds of cycles. At power-up it is set by leakage, which put it at about 0.42 V in the step bench. At cold that leaves the OTA tail in triode. The step benches therefore start with every phase high, which puts the summing nodes on VCMI, the outputs on VCM and the CMFB node on its replica level before the clock starts. The modulator needs the same condition at start-up, either from a reset in which P1 and P2 are high together or from driving the bottom plates to VCM in PH2F (two more MOSFETs per cell, still within the budget).
+The shorted bottom plates carry no common-mode charge, so the summing nodes' common mode is pulled
+toward VCMI only by the sampling capacitors' top plates, which return to VCMI in every PH1F and
+share their charge with the summing node in PH2F. The pull is slow. In int2_step at the cold corner
+with its forced start removed (a run outside the signoff configuration), the summing nodes started
+at 0.63 V from the operating point and were at 0.52 V after two cycles, 0.44 V after six and
+0.33 V after fifteen, while settle_ns stayed at 7.8 ns. The step benches start with every phase
+high, which puts the summing nodes on VCMI, the outputs on VCM and the CMFB node on its replica
+level before the clock starts. The whole-modulator bench has no such start: its clocks run from
+the supply ramp, and its startup row covers the result. Driving the bottom plates to VCM in PH2F
+(two more MOSFETs per cell) would give a stronger pull if a corner needs it.
 
 ## Testbenches
 
@@ -62,7 +71,7 @@ The step is 0.390 to 0.395 V instead of 0.4 V because the OTA gain is about 40 d
 
 ## Design failures
 
-The first step bench started from the operating point, where leakage put the summing nodes at about 0.42 V. At cold the tail was then in triode and int2 settled in 10.5 ns. The bench now starts with every phase high, as described above, and settles in 7.7 ns at cold.
+The first step bench started from the operating point, where the summing nodes sat at about 0.42 V. At cold the tail was then in triode and int2 settled in 10.5 ns. The bench now starts with every phase high, as described above, and settles in 7.7 ns at cold.
 
 A 0.4 V step of int3 needs 1.6 V of differential input, beyond both rails. When the inputs stayed beyond the rails through the window, the off tracking gates (gate at a rail, source 0.2 V beyond it) leaked the sampled charge at 105 °C, and int3 took 16.7 ns at the slow corner. The inputs now return to 0.6 V after the P1D fall, so they are beyond the rails only while they are tracked.
 

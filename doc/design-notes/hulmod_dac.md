@@ -23,7 +23,7 @@ the summing node through an NMOS during PH2F, so no DAC switch passes a mid-rail
 | charge per unit | 29.9 fC at 0.8 V |
 | MOSFETs | 54 (including one kit NOR2) |
 
-## Design notes
+## Design failures
 
 The first rail returned to VREFN on the PH2FD fall, after the top plates had opened, as the plan
 has it for the reference switches. The floating top plates were then pushed down by up to 0.8 V
@@ -42,3 +42,10 @@ signoff configuration) showed the same history-dependent loss, up to 26 fC per s
 A second NMOS gated by the rail control now takes every plate to VREFN while the rail is low. The
 same bench then gave 29.90 fC per unit in every cycle, and the whole-modulator run met its DC rows
 at every corner.
+
+## Unit gating
+
+Gating each unit with a NAND2 of PH2FD and the latch output gives the same timing but needs
+fourteen kit NAND2 cells (56 MOSFETs). The whole-modulator transient is paid per MOSFET (about
+4 us of CPU for each MOSFET evaluation, measured here on a chain of 100 kit inverters), so the
+switched rails, which need 22 MOSFETs with their gate and the return devices, were chosen instead.

@@ -78,9 +78,10 @@ The plot shows the first 160 master cycles of the whole-modulator run at tt with
 The grey band is the supply ramp, the 8 cycles of reset and the rest of the 32 start-up cycles.
 The mean code over cycles 33 to 160 is 5.258 against the ideal 5.250.
 
-One whole-modulator run (one corner, one input, 4 us) has 523 MOSFETs and took 395 to 467 s of
+One whole-modulator run (one corner, one input, 4 us) has 523 MOSFETs. It took 395 to 467 s of
 ngspice analysis time on one thread in that signoff run, with twelve such runs sharing the
-machine's eight cores. The whole `signoff run` took about 16 minutes there.
+machine's eight cores, and 410 s (6 min 53 s in all) for `make modulator` alone on an idle
+machine. The whole `signoff run` took about 16 minutes on eight cores.
 
 ## Blocks
 
@@ -135,7 +136,8 @@ Run the tests (the command that CI runs):
 
 `make test` lints the sequencer, runs the unit tests of the figure scripts, builds the sequencer
 library for d_cosim, and runs `signoff run` on signoff/hulmod.toml. `make switches` runs the
-switch on-resistance bench at the corner crossings.
+switch on-resistance bench at the corner crossings, and `make plots` (with matplotlib) redraws
+the plot above from the last signoff run.
 
 ## Open items
 

@@ -26,7 +26,7 @@ The CMFB node has no DC path. In an AC bench it must be tied to IBIAS through a 
 
 ## Measured figures
 
-The OTA is judged inside the integrators (int2_ac, int2_step, int3_ac, int3_step, schematic), whose figures are in the hulmod_int2 notes. Open-loop figures from an operating-point and AC run with 300 fF per output, the outputs held at VCM through 1 GH inductors and the inputs at 0.2 V, schematic:
+The OTA is judged inside the integrators (int2_ac, int2_step, int3_ac, int3_step, schematic), whose figures are in the hulmod_int2 notes. Open-loop figures from a scratch operating-point and AC run outside the signoff configuration, with 300 fF per output, the outputs held at VCM through 1 GH inductors and the inputs at 0.2 V, schematic:
 
 | figure | tt | slow | cold | fast |
 |---|---|---|---|---|

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, and a second reading of the plan and the
 specification added three cases later. Each finding is listed with the case that failed, its
 severity, the fix that the design carries, and the bench or run that covers it. Where the covering
-run is not built yet, the row says so and the item stands in ``signoff/pending``.
+run is not built yet, the row says so and the item stands in ``signoff/pending``. The figures in
+the failing cases are the reviewers' estimates from the plan, not simulations.
 
 First review
 ------------

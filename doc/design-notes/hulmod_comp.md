@@ -61,6 +61,8 @@ The offset search refers the u threshold to the top plates by the summer gain of
 
 ## Design failures
 
+Figures in this section come from earlier versions of the cell, simulated on the schematic at the corner named, in the benches named or in scratch runs outside the signoff configuration.
+
 The first summer used a 33 fF unit with an estimated 10 fF of gate and wiring capacitance. The real load was about 6 fF, so the gain was 0.343 rather than one third, the outer thresholds moved inward by more than 5 mV at u, and the outer slices of comp_tran gave no decision. The unit was reduced to 22.2 fF, and to 25.3 fF after the reset switch was widened, which measured 0.3335.
 
 At ss, 1.08 V, -40 C the outer slices failed comp_tran and slice 0 read 4.7 mV of offset, with taps between 0.31 and 0.49 V. The 1 um reset NMOS at the highest tap had only about 0.59 V of gate drive, and after the CLK fall it could not return the top plate to the tap within the 5.75 ns left of PH2F, so the input pair's gate charge from the last decision remained. The taps were moved down by three units (0.257 to 0.429 V) and the switch widened to 2 um, which also gave the input pair more gate drive and brought the cold decision from 1.7 ns to 1.47 ns.

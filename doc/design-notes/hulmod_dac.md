@@ -25,6 +25,8 @@ the summing node through an NMOS during PH2F, so no DAC switch passes a mid-rail
 
 ## Design failures
 
+Figures in this section come from earlier versions of the cell, simulated on the schematic at the corner named, in the benches named or in scratch runs outside the signoff configuration.
+
 The first rail returned to VREFN on the PH2FD fall, after the top plates had opened, as the plan
 has it for the reference switches. The floating top plates were then pushed down by up to 0.8 V
 times the share of units that held a one, below ground, where the top-plate switches and junctions

@@ -36,6 +36,8 @@ The rise of 9 to 18 mV between the two is the bank's own common-mode packet, whi
 
 ## Design failures
 
+Figures in this section come from earlier versions of the cell, simulated on the schematic at the corner named, in the benches named or in scratch runs outside the signoff configuration.
+
 In the first cut, with the CMFB phases idle from an ordinary operating point, the outputs started at 0.03 V at ss and -40 °C because VCTL had no valid DC level, and sixteen refresh cycles were not enough to recover. The step then came out at 0.09 V. That bench held both CMFB phases high for the first 5 ns, ran sixteen refreshes at the master rate and tied the summing nodes to VCMI through bank 3 for the first 5 ns. hulmod_ota1 now gives VCTL a DC level of its own, and the bench starts from the supply ramp with the refresh at its normal frame rate and no forced state.
 
 The summing nodes have no DC path while every release switch is open. During the ramp they float, and once the banks start to rotate they settle near VCMI (0.18 to 0.19 V before the step), because each released top plate was precharged to VCMI.

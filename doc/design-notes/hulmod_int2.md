@@ -71,6 +71,8 @@ The step is 0.390 to 0.395 V instead of 0.4 V because the OTA gain is about 40 d
 
 ## Design failures
 
+Figures in this section come from earlier versions of the cell, simulated on the schematic at the corner named, in the benches named or in scratch runs outside the signoff configuration.
+
 The first step bench started from the operating point, where the summing nodes sat at about 0.42 V. At cold the tail was then in triode and int2 settled in 10.5 ns. The bench now starts with every phase high, as described above, and settles in 7.7 ns at cold.
 
 A 0.4 V step of int3 needs 1.6 V of differential input, beyond both rails. When the inputs stayed beyond the rails through the window, the off tracking gates (gate at a rail, source 0.2 V beyond it) leaked the sampled charge at 105 °C, and int3 took 16.7 ns at the slow corner. The inputs now return to 0.6 V after the P1D fall, so they are beyond the rails only while they are tracked.

@@ -45,6 +45,8 @@ At the slow corner the two PMOS devices above the output need about 0.35 V toget
 
 ## Design failures
 
+Figures in this section come from earlier versions of the cell, simulated on the schematic at the corner named, in the benches named or in scratch runs outside the signoff configuration.
+
 In the first cut the DC gain missed 60 dB at every corner (56.0, 44.6, 57.7 and 58.6 dB). The output stack held three NMOS devices (sink, sink cascode and output cascode) under a 0.6 V output, the cascode's intrinsic gain was about 20, and the pair's own conductance at L = 0.4 µm loaded the folding node as much as the cascoded sink did. At 105 °C the narrow diodes that set the two NMOS cascode gates rose with the falling mobility, and the output cascode entered triode. The regulated cascode described above replaced the sink cascode, and the folding node is now held at the replica level IBR at every corner.
 
 The first booster tried was a single NMOS in common gate, its source on the folding node and its gate on a fixed bias. It closes a positive loop around the output cascode, since a rising folding node lowers its current and raises the cascode gate. Every operating point found the latched state with the folding nodes near 0 V and the cascodes off. The PMOS-input five-transistor booster inverts, so it has no such state, because a collapsed folding node drives the cascode gate up.

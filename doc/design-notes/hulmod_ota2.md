@@ -37,6 +37,8 @@ The OTA is judged inside the integrators (int2_ac, int2_step, int3_ac, int3_step
 
 ## Design failures
 
+Figures in this section come from earlier versions of the cell, simulated on the schematic at the corner named, in the benches named or in scratch runs outside the signoff configuration.
+
 Single wide devices were first drawn with one finger of up to 40 µm. The kit's PSP model loses current above about 10 µm per finger (a 40 µm PMOS carried 4.4 µA where four 10 µm devices carried about 87 µA), so the tail took only 4.5 µA. Every device is now at most 10 µm wide, and wider ones are repeated.
 
 With an 80 µA tail and 40 µA output branches, the 0.4 V step slewed for about 5 ns and settled in 10.5 to 11.5 ns at cold. The tail was raised to 120 µA and the output branches were cut to 30 µA, which also gives the PMOS sources more headroom at 1.08 V.

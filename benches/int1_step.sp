@@ -108,7 +108,7 @@ xint inp inn sump sumn outp outn vrefn vcmi vcm ibias ib2 ib3
 + top0 top1 top2 top3
 + rel0 rel1 rel2 rel3
 + rlb0 rlb1 rlb2 rlb3
-+ chop chopb p1s p1sb p2s p2sb vdd 0 hulmod_int1
++ chop chopb chop chopb p1s p1sb p2s p2sb vdd 0 hulmod_int1
 
 * next stage, int2 sampling capacitor and seven summer capacitors per side
 xs0p outp vcmi cap_cmim w=9.6u l=9.6u

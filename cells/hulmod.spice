@@ -3,14 +3,14 @@
 
 * phases and bank gating
 XDRV PH1F PH1FD PH2F PH2FD PH1S PH2S CLK SEL0 SEL1 SEL2 SEL3 CHOP
-+ P1 P1B P1D P1DB P2 P2B P2DB P1S P1SB P2S P2SB CKB CH CHB
++ P1 P1B P1D P1DB P2 P2B P2DB P1S P1SB P2S P2SB CKB CH CHB CHM CHMB DP1 DP2 DCKB
 + TRK0 TRK1 TRK2 TRK3 TRKB0 TRKB1 TRKB2 TRKB3 TOP0 TOP1 TOP2 TOP3
 + REL0 REL1 REL2 REL3 RLB0 RLB1 RLB2 RLB3 VDD VSS hulmod_drivers
 
 * loop filter
 XINT1 INP INN SUMP SUMN Y1P Y1N VREFN VCMI VCM IBIAS IB2 IB3
 + TRK0 TRK1 TRK2 TRK3 TRKB0 TRKB1 TRKB2 TRKB3 TOP0 TOP1 TOP2 TOP3
-+ REL0 REL1 REL2 REL3 RLB0 RLB1 RLB2 RLB3 CH CHB P1S P1SB P2S P2SB VDD VSS hulmod_int1
++ REL0 REL1 REL2 REL3 RLB0 RLB1 RLB2 RLB3 CH CHB CHM CHMB P1S P1SB P2S P2SB VDD VSS hulmod_int1
 XINT2 Y1P Y1N Y2P Y2N VCMI VCM IB2 P1 P1B P1D P1DB P2 P2B VDD VSS hulmod_int2
 XINT3 Y2P Y2N Y3P Y3N VCMI VCM IB3 P1 P1B P1D P1DB P2 P2B VDD VSS hulmod_int3
 XCY1P Y1P VSS cparasitic c=10f $ y1 runs to int2 and seven summers
@@ -23,7 +23,7 @@ XCY3N Y3N VSS cparasitic c=6f
 * quantizer and feedback
 XFLASH INP INN Y1P Y1N Y2P Y2N Y3P Y3N P1 P1B P2 P2B CKB VREFP VREFN
 + T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 VDD VSS hulmod_flash
-XDAC T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 P1 P2 CKB SUMP SUMN
+XDAC T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 DP1 DP2 DCKB SUMP SUMN
 + VREFP VREFN VCMI VDD VSS hulmod_dac
 
 * sequencer, compiled from rtl/hulmod_seq.sv into d_cosim

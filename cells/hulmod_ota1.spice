@@ -1,4 +1,4 @@
-.subckt hulmod_ota1 INP INN OUTP OUTN CHOP CHOPB CMC1 CMC1B CMC2 CMC2B VCM IBIAS IB2 IB3 VDD VSS
+.subckt hulmod_ota1 INP INN OUTP OUTN VCTL CHOP CHOPB CHM CHMB IBIAS IB2 IB3 VDD VSS
 
 * input chopper
 XMCI1 GA CHOP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives gate capacitance only, strong at 0.2 V
@@ -13,10 +13,10 @@ XM2 DB GB TAIL TAIL sg13_lv_pmos w=24u l=0.4u ng=4 as=6.36p ad=4.56p ps=38.12u p
 XMT1 TAIL VBP VDD VDD sg13_lv_pmos w=36u l=0.35u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u $ 75 uA tail, fingers below the 10 um where the model loses current per width
 
 * output chopper
-XMCO1 DA CHOP FA VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ passes the pair current at the folding level
-XMCO2 DB CHOP FB VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as MCO1
-XMCO3 DA CHOPB FB VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as MCO1
-XMCO4 DB CHOPB FA VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as MCO1
+XMCO1 DA CHM FA VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ passes the pair current at the folding level
+XMCO2 DB CHM FB VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as MCO1
+XMCO3 DA CHMB FB VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as MCO1
+XMCO4 DB CHMB FA VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as MCO1
 
 * folding sinks
 XMS1 FA VCTL VSS VSS sg13_lv_nmos w=19u l=1u ng=2 as=6.46p ad=3.61p ps=39.36u pd=19.76u $ about 60 uA, wide for a low saturation voltage, long for 1/f noise
@@ -65,23 +65,7 @@ XMB8 VCS VCS VSS VSS sg13_lv_nmos w=0.7u l=2u ng=1 as=0.238p ad=0.238p ps=2.08u 
 XMB11 VCP IBIAS VSS VSS sg13_lv_nmos w=3.5u l=1u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ as MB3
 XMB12 VCP VCP VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ narrow diode, leaves the pmos source its saturation voltage
 
-* switched-capacitor common-mode feedback
-XCSP OUTP VCTL cap_cmim w=6u l=6u $ 55 fF, light on the outputs
-XCSN OUTN VCTL cap_cmim w=6u l=6u $ as XCSP
-XCRP RP RCP cap_cmim w=6u l=6u $ equal to the sense capacitor, halves the level error each refresh
-XCRN RN RCN cap_cmim w=6u l=6u $ as XCRP
-XMR1 RP CMC1 OUTP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ transmission gates at the output level, refreshed once per frame
-XMR2 RP CMC1B OUTP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pmos twice the nmos
-XMR3 RN CMC1 OUTN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as MR1
-XMR4 RN CMC1B OUTN VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as MR2
-XMR5 RP CMC2 VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as MR1
-XMR6 RP CMC2B VCM VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as MR2
-XMR7 RN CMC2 VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as MR1
-XMR8 RN CMC2B VCM VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as MR2
-XMR9 RCP CMC1 VCTL VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ control side near 0.4 V, nmos alone
-XMR10 RCN CMC1 VCTL VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as MR9
-XMR11 RCP CMC2 IBIAS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as MR9
-XMR12 RCN CMC2 IBIAS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as MR9
+* control node level
 XMRL VCTL VCS IBIAS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about 2.4 Mohm at typical, a dc level for the control node that gate leakage cannot move
 
 * wire loads

@@ -1,59 +1,36 @@
 second integrator loop gain, differential and common mode
 
-* the int2 network with the ota outputs brought out for the break
+.include $ROOT/cells/hulmod_flash.spice
+.include $ROOT/cells/hulmod_int3.spice
+* the summers' top plates float while they sample, which only the shunt gives an operating point
+.option rshunt=1e12
+
+* hulmod_ota2 and hulmod_int2_sc with the differential loop broken between them
 .subckt int2_loop OTAP OTAN OUTP OUTN INP INN VCMI VCM IBIAS P1 P1B P1D P1DB P2 P2B VDD VSS
-Xtrack_np INP P1D BOTTOMP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xtrack_pp INP P1DB BOTTOMP VDD sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xtrack_nn INN P1D BOTTOMN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xtrack_pn INN P1DB BOTTOMN VDD sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xtop_p TOPP P1 VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xtop_n TOPN P1 VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xsample_p TOPP BOTTOMP cap_cmim w=9.6u l=9.6u
-Xsample_n TOPN BOTTOMN cap_cmim w=9.6u l=9.6u
-Xshort_n BOTTOMP P2 BOTTOMN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xshort_p BOTTOMP P2B BOTTOMN VDD sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xrelease_p TOPP P2 SUMP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xrelease_n TOPN P2 SUMN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xintegrate_p1 SUMP OUTP cap_cmim w=9.6u l=9.6u
-Xintegrate_p2 SUMP OUTP cap_cmim w=9.6u l=9.6u
-Xintegrate_n1 SUMN OUTN cap_cmim w=9.6u l=9.6u
-Xintegrate_n2 SUMN OUTN cap_cmim w=9.6u l=9.6u
 Xota SUMN SUMP OTAP OTAN P1 P1B P2 P2B VCM IBIAS VDD VSS hulmod_ota2
-Xwire_sump SUMP VSS cparasitic c=4f
-Xwire_sumn SUMN VSS cparasitic c=4f
-Xwire_outp OUTP VSS cparasitic c=8f
-Xwire_outn OUTN VSS cparasitic c=8f
-Xwire_bottomp BOTTOMP VSS cparasitic c=3f
-Xwire_bottomn BOTTOMN VSS cparasitic c=3f
+Xsc INP INN SUMP SUMN OUTP OUTN VCMI P1 P1B P1D P1DB P2 P2B VDD VSS hulmod_int2_sc
 
 * dc paths the switched network does not have, open above a few hertz
 Lsump SUMP VCMI 1e9
 Lsumn SUMN VCMI 1e9
-Lbottomp BOTTOMP VCM 1e9
-Lbottomn BOTTOMN VCM 1e9
+Lbottomp xsc.bottomp VCM 1e9
+Lbottomn xsc.bottomn VCM 1e9
 Loutp OUTP VCM 1e9
 Loutn OUTN VCM 1e9
 Lcmfb xota.cmfb IBIAS 1e9
 .ends int2_loop
 
-* next stage, third-integrator sampling capacitor and seven summer capacitors per side
-.subckt next_stage OUTP OUTN VCMI VCM
-Xnext_p VCMI OUTP cap_cmim w=6.8u l=6.8u
-Xnext_n VCMI OUTN cap_cmim w=6.8u l=6.8u
-Xsum_p1 VCM OUTP cap_cmim w=3u l=3u
-Xsum_p2 VCM OUTP cap_cmim w=3u l=3u
-Xsum_p3 VCM OUTP cap_cmim w=3u l=3u
-Xsum_p4 VCM OUTP cap_cmim w=3u l=3u
-Xsum_p5 VCM OUTP cap_cmim w=3u l=3u
-Xsum_p6 VCM OUTP cap_cmim w=3u l=3u
-Xsum_p7 VCM OUTP cap_cmim w=3u l=3u
-Xsum_n1 VCM OUTN cap_cmim w=3u l=3u
-Xsum_n2 VCM OUTN cap_cmim w=3u l=3u
-Xsum_n3 VCM OUTN cap_cmim w=3u l=3u
-Xsum_n4 VCM OUTN cap_cmim w=3u l=3u
-Xsum_n5 VCM OUTN cap_cmim w=3u l=3u
-Xsum_n6 VCM OUTN cap_cmim w=3u l=3u
-Xsum_n7 VCM OUTN cap_cmim w=3u l=3u
+* next stage sampling y2: hulmod_int3 and the seven summers
+.subckt next_stage OUTP OUTN VCMI VCM VDD HIGH LOW VREFP VREFN INP INN
+Ibias VDD ib 10u
+Xint3 OUTP OUTN y3p y3n VCMI VCM ib HIGH LOW HIGH LOW LOW HIGH VDD 0 hulmod_int3
+Xflash INP INN VCM VCM OUTP OUTN y3p y3n HIGH LOW LOW HIGH HIGH VREFP VREFN
++ t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 VDD 0 hulmod_flash
+L3sp xint3.sump VCMI 1e9
+L3sn xint3.sumn VCMI 1e9
+L3cm xint3.xota.cmfb ib 1e9
+L3op y3p VCM 1e9
+L3on y3n VCM 1e9
 .ends next_stage
 
 * supply, references, bias and dc phase levels
@@ -69,11 +46,26 @@ Rinn inn_src inn 100
 Vhigh_src high_src 0 {vdd}
 Rhigh high_src high 50
 Rlow low 0 50
+Vrefp_src refp_src 0 1.0
+Rrefp refp_src vrefp 10
+Vrefn_src refn_src 0 0.2
+Rrefn refn_src vrefn 10
+
+* open-loop dc gain, outputs held at vcm and zero differential by servos that are open above a few hertz
+Ibias_g vdd gib 10u
+Xg gn gp gop gon low high high low vcm gib vdd 0 hulmod_ota2
+Vgp gp gq dc 0 ac 0.5
+Vgn gn vcmi dc 0 ac -0.5
+Bservo servo 0 v = v(vcmi) + v(gop) - v(gon)
+Lservo servo gq 1e9
+Cservo gq 0 1
+Bgcmfb gcmfb 0 v = v(gib) + 5*((v(gop) + v(gon))/2 - v(vcm))
+Lgcmfb gcmfb xg.cmfb 1e9
 
 * s: integrating and loaded, refresh capacitors precharging
 Ibias_s vdd ibias_s 10u
 Xs ota_sp ota_sn out_sp out_sn inp inn vcmi vcm ibias_s low high low high high low vdd 0 int2_loop
-Xs_next out_sp out_sn vcmi vcm next_stage
+Xs_next out_sp out_sn vcmi vcm vdd high low vrefp vrefn inp inn next_stage
 Vinj_sp ota_sp out_sp dc 0 ac 0
 Vinj_sn ota_sn out_sn dc 0 ac 0
 Iinj_sp 0 ota_sp dc 0 ac 0
@@ -85,7 +77,7 @@ Cnull_s xs.xota.cmfb 0 1e-21
 * h: real ph1f, summing node isolated, next stage connected, refresh capacitors on the outputs
 Ibias_h vdd ibias_h 10u
 Xh ota_hp ota_hn out_hp out_hn inp inn vcmi vcm ibias_h high low high low low high vdd 0 int2_loop
-Xh_next out_hp out_hn vcmi vcm next_stage
+Xh_next out_hp out_hn vcmi vcm vdd high low vrefp vrefn inp inn next_stage
 Vinj_hp ota_hp out_hp dc 0 ac 0
 Vinj_hn ota_hn out_hn dc 0 ac 0
 Iinj_hp 0 ota_hp dc 0 ac 0
@@ -188,6 +180,9 @@ foreach config s h i
   end
 end
 
+setplot ac1
+let open_loop = db(v(gop) - v(gon))
+meas ac dc_gain_db find open_loop at=10k
 let pm_dm_deg = $pm_dm_s
 let pm_cm_deg = $pm_cm_s
 let pm_phases_deg = $pm_dm_h
@@ -197,6 +192,7 @@ foreach margin $pm_dm_i $pm_cm_h $pm_cm_i
   end
 end
 echo "phase margins, hold and integrate: $pm_dm_h $pm_dm_i $pm_cm_h $pm_cm_i"
+echo "dc_gain_db = $&dc_gain_db"
 echo "pm_dm_deg = $&pm_dm_deg"
 echo "pm_cm_deg = $&pm_cm_deg"
 echo "pm_phases_deg = $&pm_phases_deg"

@@ -1,61 +1,29 @@
 third integrator loop gain, differential and common mode
 
-* the int3 network with the ota outputs brought out for the break
+.include $ROOT/cells/hulmod_flash.spice
+
+* the summers' top plates float while they sample, which only the shunt gives an operating point
+.option rshunt=1e12
+
+* hulmod_ota2 and hulmod_int3_sc with the differential loop broken between them
 .subckt int3_loop OTAP OTAN OUTP OUTN INP INN VCMI VCM IBIAS P1 P1B P1D P1DB P2 P2B VDD VSS
-Xtrack_np INP P1D BOTTOMP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xtrack_pp INP P1DB BOTTOMP VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-Xtrack_nn INN P1D BOTTOMN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xtrack_pn INN P1DB BOTTOMN VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-Xtop_p TOPP P1 VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xtop_n TOPN P1 VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xsample_p TOPP BOTTOMP cap_cmim w=6.8u l=6.8u
-Xsample_n TOPN BOTTOMN cap_cmim w=6.8u l=6.8u
-Xshort_n BOTTOMP P2 BOTTOMN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xshort_p BOTTOMP P2B BOTTOMN VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-Xrelease_p TOPP P2 SUMP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xrelease_n TOPN P2 SUMN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xintegrate_p1 SUMP OUTP cap_cmim w=6.8u l=6.8u
-Xintegrate_p2 SUMP OUTP cap_cmim w=6.8u l=6.8u
-Xintegrate_p3 SUMP OUTP cap_cmim w=6.8u l=6.8u
-Xintegrate_p4 SUMP OUTP cap_cmim w=6.8u l=6.8u
-Xintegrate_n1 SUMN OUTN cap_cmim w=6.8u l=6.8u
-Xintegrate_n2 SUMN OUTN cap_cmim w=6.8u l=6.8u
-Xintegrate_n3 SUMN OUTN cap_cmim w=6.8u l=6.8u
-Xintegrate_n4 SUMN OUTN cap_cmim w=6.8u l=6.8u
 Xota SUMN SUMP OTAP OTAN P1 P1B P2 P2B VCM IBIAS VDD VSS hulmod_ota2
-Xwire_sump SUMP VSS cparasitic c=4f
-Xwire_sumn SUMN VSS cparasitic c=4f
-Xwire_outp OUTP VSS cparasitic c=8f
-Xwire_outn OUTN VSS cparasitic c=8f
-Xwire_bottomp BOTTOMP VSS cparasitic c=3f
-Xwire_bottomn BOTTOMN VSS cparasitic c=3f
+Xsc INP INN SUMP SUMN OUTP OUTN VCMI P1 P1B P1D P1DB P2 P2B VDD VSS hulmod_int3_sc
 
 * dc paths the switched network does not have, open above a few hertz
 Lsump SUMP VCMI 1e9
 Lsumn SUMN VCMI 1e9
-Lbottomp BOTTOMP VCM 1e9
-Lbottomn BOTTOMN VCM 1e9
+Lbottomp xsc.bottomp VCM 1e9
+Lbottomn xsc.bottomn VCM 1e9
 Loutp OUTP VCM 1e9
 Loutn OUTN VCM 1e9
 Lcmfb xota.cmfb IBIAS 1e9
 .ends int3_loop
 
-* next stage, seven summer capacitors per side
-.subckt next_stage OUTP OUTN VCMI VCM
-Xsum_p1 VCM OUTP cap_cmim w=2.4u l=2.4u
-Xsum_p2 VCM OUTP cap_cmim w=2.4u l=2.4u
-Xsum_p3 VCM OUTP cap_cmim w=2.4u l=2.4u
-Xsum_p4 VCM OUTP cap_cmim w=2.4u l=2.4u
-Xsum_p5 VCM OUTP cap_cmim w=2.4u l=2.4u
-Xsum_p6 VCM OUTP cap_cmim w=2.4u l=2.4u
-Xsum_p7 VCM OUTP cap_cmim w=2.4u l=2.4u
-Xsum_n1 VCM OUTN cap_cmim w=2.4u l=2.4u
-Xsum_n2 VCM OUTN cap_cmim w=2.4u l=2.4u
-Xsum_n3 VCM OUTN cap_cmim w=2.4u l=2.4u
-Xsum_n4 VCM OUTN cap_cmim w=2.4u l=2.4u
-Xsum_n5 VCM OUTN cap_cmim w=2.4u l=2.4u
-Xsum_n6 VCM OUTN cap_cmim w=2.4u l=2.4u
-Xsum_n7 VCM OUTN cap_cmim w=2.4u l=2.4u
+* next stage sampling y3: the seven summers
+.subckt next_stage OUTP OUTN VCMI VCM VDD HIGH LOW VREFP VREFN INP INN
+Xflash INP INN VCM VCM VCM VCM OUTP OUTN HIGH LOW LOW HIGH HIGH VREFP VREFN
++ t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 VDD 0 hulmod_flash
 .ends next_stage
 
 * supply, references, bias and dc phase levels
@@ -71,11 +39,26 @@ Rinn inn_src inn 100
 Vhigh_src high_src 0 {vdd}
 Rhigh high_src high 50
 Rlow low 0 50
+Vrefp_src refp_src 0 1.0
+Rrefp refp_src vrefp 10
+Vrefn_src refn_src 0 0.2
+Rrefn refn_src vrefn 10
+
+* open-loop dc gain, outputs held at vcm and zero differential by servos that are open above a few hertz
+Ibias_g vdd gib 10u
+Xg gn gp gop gon low high high low vcm gib vdd 0 hulmod_ota2
+Vgp gp gq dc 0 ac 0.5
+Vgn gn vcmi dc 0 ac -0.5
+Bservo servo 0 v = v(vcmi) + v(gop) - v(gon)
+Lservo servo gq 1e9
+Cservo gq 0 1
+Bgcmfb gcmfb 0 v = v(gib) + 5*((v(gop) + v(gon))/2 - v(vcm))
+Lgcmfb gcmfb xg.cmfb 1e9
 
 * s: integrating and loaded, refresh capacitors precharging
 Ibias_s vdd ibias_s 10u
 Xs ota_sp ota_sn out_sp out_sn inp inn vcmi vcm ibias_s low high low high high low vdd 0 int3_loop
-Xs_next out_sp out_sn vcmi vcm next_stage
+Xs_next out_sp out_sn vcmi vcm vdd high low vrefp vrefn inp inn next_stage
 Vinj_sp ota_sp out_sp dc 0 ac 0
 Vinj_sn ota_sn out_sn dc 0 ac 0
 Iinj_sp 0 ota_sp dc 0 ac 0
@@ -87,7 +70,7 @@ Cnull_s xs.xota.cmfb 0 1e-21
 * h: real ph1f, summing node isolated, next stage connected, refresh capacitors on the outputs
 Ibias_h vdd ibias_h 10u
 Xh ota_hp ota_hn out_hp out_hn inp inn vcmi vcm ibias_h high low high low low high vdd 0 int3_loop
-Xh_next out_hp out_hn vcmi vcm next_stage
+Xh_next out_hp out_hn vcmi vcm vdd high low vrefp vrefn inp inn next_stage
 Vinj_hp ota_hp out_hp dc 0 ac 0
 Vinj_hn ota_hn out_hn dc 0 ac 0
 Iinj_hp 0 ota_hp dc 0 ac 0
@@ -190,6 +173,9 @@ foreach config s h i
   end
 end
 
+setplot ac1
+let open_loop = db(v(gop) - v(gon))
+meas ac dc_gain_db find open_loop at=10k
 let pm_dm_deg = $pm_dm_s
 let pm_cm_deg = $pm_cm_s
 let pm_phases_deg = $pm_dm_h
@@ -199,6 +185,7 @@ foreach margin $pm_dm_i $pm_cm_h $pm_cm_i
   end
 end
 echo "phase margins, hold and integrate: $pm_dm_h $pm_dm_i $pm_cm_h $pm_cm_i"
+echo "dc_gain_db = $&dc_gain_db"
 echo "pm_dm_deg = $&pm_dm_deg"
 echo "pm_cm_deg = $&pm_cm_deg"
 echo "pm_phases_deg = $&pm_phases_deg"

@@ -1,38 +1,8 @@
 .subckt hulmod_int2 INP INN OUTP OUTN VCMI VCM IBIAS P1 P1B P1D P1DB P2 P2B VDD VSS
 
-* input tracking
-Xtrack_np INP P1D BOTTOMP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ with the pmos, 0.1 % track at ss and -40 C
-Xtrack_pp INP P1DB BOTTOMP VDD sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ carries the upper half of the swing at 1.08 V
-Xtrack_nn INN P1D BOTTOMN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ with the pmos, 0.1 % track at ss and -40 C
-Xtrack_pn INN P1DB BOTTOMN VDD sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ carries the upper half of the swing at 1.08 V
-Xtop_p TOPP P1 VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ passes 0.2 V, strongly on
-Xtop_n TOPN P1 VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ passes 0.2 V, strongly on
-
-* sampling capacitors
-Xsample_p TOPP BOTTOMP cap_cmim w=9.6u l=9.6u $ 140 fF, the unit of this integrator
-Xsample_n TOPN BOTTOMN cap_cmim w=9.6u l=9.6u $ 140 fF, the unit of this integrator
-
-* integrating phase
-Xshort_n BOTTOMP P2 BOTTOMN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mid-rail, as the tracking gate
-Xshort_p BOTTOMP P2B BOTTOMN VDD sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ mid-rail, as the tracking gate
-Xrelease_p TOPP P2 SUMP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ near 0.2 V, small next to the ota time constant
-Xrelease_n TOPN P2 SUMN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ near 0.2 V, small next to the ota time constant
-
-* integrating capacitors, two units for c2 = 0.5
-Xintegrate_p1 SUMP OUTP cap_cmim w=9.6u l=9.6u $ same unit as the sampling capacitor, so the ratio holds at every corner
-Xintegrate_p2 SUMP OUTP cap_cmim w=9.6u l=9.6u $ same unit as the sampling capacitor, so the ratio holds at every corner
-Xintegrate_n1 SUMN OUTN cap_cmim w=9.6u l=9.6u $ same unit as the sampling capacitor, so the ratio holds at every corner
-Xintegrate_n2 SUMN OUTN cap_cmim w=9.6u l=9.6u $ same unit as the sampling capacitor, so the ratio holds at every corner
-
 * ota, sump drives the input that pulls outp down
 Xota SUMN SUMP OUTP OUTN P1 P1B P2 P2B VCM IBIAS VDD VSS hulmod_ota2
 
-* wire loads
-Xwire_sump SUMP VSS cparasitic c=4f
-Xwire_sumn SUMN VSS cparasitic c=4f
-Xwire_outp OUTP VSS cparasitic c=8f
-Xwire_outn OUTN VSS cparasitic c=8f
-Xwire_bottomp BOTTOMP VSS cparasitic c=3f
-Xwire_bottomn BOTTOMN VSS cparasitic c=3f
-
+* sampling and integrating capacitors with their switches
+Xsc INP INN SUMP SUMN OUTP OUTN VCMI P1 P1B P1D P1DB P2 P2B VDD VSS hulmod_int2_sc
 .ends hulmod_int2

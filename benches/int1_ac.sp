@@ -44,7 +44,7 @@ vtc co cs dc 0 ac {kv}
 itc 0 cs dc 0 ac {ki}
 
 * dac at mid code on the summing nodes in p2
-xdac hi hi hi lo lo lo lo lo lo lo hi hi hi hi p1 p2 hi sp sn vrefp vrefn vcmi vdd 0 hulmod_dac
+xdac hi hi hi lo lo lo lo lo lo lo hi hi hi hi p1 p2 p2 hi sp sn vrefp vrefn vcmi vdd 0 hulmod_dac
 
 * next stage
 xint2 y1p y1n y2p y2n vcmi vcm ib2 nx nxb nx nxb nxb nx vdd 0 hulmod_int2

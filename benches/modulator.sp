@@ -69,12 +69,14 @@ set wr_vecnames
 option numdgt=7
 save v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) v(CODE0) v(CODE1) v(CODE2)
 + v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.y3p) v(xdut.y3n)
++ v(xdut.sump) v(xdut.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.xint3.sump) v(xdut.xint3.sumn)
 + v(vdd_src) v(refp_src) v(refn_src) v(vcm_src) v(vcmi_src) v(IBIAS)
 + i(VVDD) i(VREFP) i(VREFN) i(VVCM) i(VVCMI)
 tran 1n 4u
 rusage time
 wrdata modulator.dat v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) v(CODE0) v(CODE1) v(CODE2)
 + v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.y3p) v(xdut.y3n)
++ v(xdut.sump) v(xdut.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.xint3.sump) v(xdut.xint3.sumn)
 + v(vdd_src) v(refp_src) v(refn_src) v(vcm_src) v(vcmi_src) v(IBIAS)
 + i(VVDD) i(VREFP) i(VREFN) i(VVCM) i(VVCMI)
 echo "vin $&vin" > modulator.vin

@@ -3,7 +3,7 @@
 
 * phases and bank gating
 XDRV PH1F PH1FD PH2F PH2FD PH1S PH2S CLK SEL0 SEL1 SEL2 SEL3 CHOP
-+ P1 P1B P1D P1DB P2 P2B P2DB P1S P1SB P2S P2SB CKB CH CHB CHM CHMB DP1 DP2 DCKB
++ P1 P1B P1D P1DB P2 P2B P2DB P1S P1SB P2S P2SB CKB CH CHB CHM CHMB DP2 DCKB
 + TRK0 TRK1 TRK2 TRK3 TRKB0 TRKB1 TRKB2 TRKB3 TOP0 TOP1 TOP2 TOP3
 + REL0 REL1 REL2 REL3 RLB0 RLB1 RLB2 RLB3 VDD VSS hulmod_drivers
 
@@ -23,7 +23,7 @@ XCY3N Y3N VSS cparasitic c=6f
 * quantizer and feedback
 XFLASH INP INN Y1P Y1N Y2P Y2N Y3P Y3N P1 P1B P2 P2B CKB VREFP VREFN
 + T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 VDD VSS hulmod_flash
-XDAC T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 DP1 DP2 DCKB SUMP SUMN
+XDAC T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 P1 P2 DP2 DCKB SUMP SUMN
 + VREFP VREFN VCMI VDD VSS hulmod_dac
 
 * sequencer, compiled from rtl/hulmod_seq.sv into d_cosim

@@ -1,10 +1,10 @@
-.subckt hulmod_dac T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 P1 P2 CKB SUMP SUMN
+.subckt hulmod_dac T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 P1 P2 RP2 RCKB SUMP SUMN
 + VREFP VREFN VCMI VDD VSS
 
 * switched reference rails, VREFP from the PH2F rise to the next CLK rise
 * the rails return only after the top plates are back on VCMI, because a plate left floating
 * would be pushed below ground and bleed the summing node through its switches
-XGATE RAILG P2 CKB VDD VSS sg13g2_nor2_2
+XGATE RAILG RP2 RCKB VDD VSS sg13g2_nor2_2
 XRPP RAILP RAILG VREFP VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ seven units through 10 ohm reference, tau well under 1 ns
 XRPN RAILP RAILG VREFN VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ back to VREFN at the CLK rise, with the top plates on VCMI
 XRNP RAILN RAILG VREFP VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as RAILP
@@ -58,21 +58,21 @@ XEP6 BN6 T6 RAILN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XEN6 BN6 T6 VREFN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as unit 0
 XER6 BN6 RAILG VREFN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as unit 0
 
-* unit capacitors, 37.4 fF against the 349 fF bank for a full scale of 0.6 V
-XCP0 TOPP BP0 cap_cmim w=4.94u l=4.94u
-XCP1 TOPP BP1 cap_cmim w=4.94u l=4.94u
-XCP2 TOPP BP2 cap_cmim w=4.94u l=4.94u
-XCP3 TOPP BP3 cap_cmim w=4.94u l=4.94u
-XCP4 TOPP BP4 cap_cmim w=4.94u l=4.94u
-XCP5 TOPP BP5 cap_cmim w=4.94u l=4.94u
-XCP6 TOPP BP6 cap_cmim w=4.94u l=4.94u
-XCN0 TOPN BN0 cap_cmim w=4.94u l=4.94u
-XCN1 TOPN BN1 cap_cmim w=4.94u l=4.94u
-XCN2 TOPN BN2 cap_cmim w=4.94u l=4.94u
-XCN3 TOPN BN3 cap_cmim w=4.94u l=4.94u
-XCN4 TOPN BN4 cap_cmim w=4.94u l=4.94u
-XCN5 TOPN BN5 cap_cmim w=4.94u l=4.94u
-XCN6 TOPN BN6 cap_cmim w=4.94u l=4.94u
+* unit capacitors, 42.9 fF against the 400 fF bank for a full scale of 0.6 V
+XCP0 TOPP BP0 cap_cmim w=5.295u l=5.295u
+XCP1 TOPP BP1 cap_cmim w=5.295u l=5.295u
+XCP2 TOPP BP2 cap_cmim w=5.295u l=5.295u
+XCP3 TOPP BP3 cap_cmim w=5.295u l=5.295u
+XCP4 TOPP BP4 cap_cmim w=5.295u l=5.295u
+XCP5 TOPP BP5 cap_cmim w=5.295u l=5.295u
+XCP6 TOPP BP6 cap_cmim w=5.295u l=5.295u
+XCN0 TOPN BN0 cap_cmim w=5.295u l=5.295u
+XCN1 TOPN BN1 cap_cmim w=5.295u l=5.295u
+XCN2 TOPN BN2 cap_cmim w=5.295u l=5.295u
+XCN3 TOPN BN3 cap_cmim w=5.295u l=5.295u
+XCN4 TOPN BN4 cap_cmim w=5.295u l=5.295u
+XCN5 TOPN BN5 cap_cmim w=5.295u l=5.295u
+XCN6 TOPN BN6 cap_cmim w=5.295u l=5.295u
 XCTP TOPP VSS cparasitic c=6f $ shared top-plate wire
 XCTN TOPN VSS cparasitic c=6f $ shared top-plate wire
 

@@ -1,5 +1,5 @@
 .subckt hulmod_drivers PH1F PH1FD PH2F PH2FD PH1S PH2S CLK SEL0 SEL1 SEL2 SEL3 CHOP
-+ P1 P1B P1D P1DB P2 P2B P2DB P1S P1SB P2S P2SB CKB CH CHB CHM CHMB DP1 DP2 DCKB
++ P1 P1B P1D P1DB P2 P2B P2DB P1S P1SB P2S P2SB CKB CH CHB CHM CHMB DP2 DCKB
 + TRK0 TRK1 TRK2 TRK3 TRKB0 TRKB1 TRKB2 TRKB3 TOP0 TOP1 TOP2 TOP3
 + REL0 REL1 REL2 REL3 RLB0 RLB1 RLB2 RLB3 VDD VSS
 
@@ -45,11 +45,11 @@ XCHM CHM CHT CHD VDD VSS sg13g2_or2_1
 XCHMB CHMB CHT CHD VDD VSS sg13g2_nand2_1
 
 * no bank selected (reset)
-* the banks then track in PH1F alone and the DAC stays on VCMI and VREFN, because a DAC packet with
-* no bank charge against it lifts the summing nodes out of the OTA1 input range
+* the banks then track in PH1F alone and the DAC rails stay on VREFN, because a DAC packet with no
+* bank charge against it lifts the summing nodes out of the OTA1 input range; the DAC top plates keep
+* moving between VCMI and the summing nodes, which holds the summing nodes near VCMI
 XIDLE IDLE SELT0 SELT1 SELT2 SELT3 VDD VSS sg13g2_nor4_1
 XANY ANY IDLE VDD VSS sg13g2_inv_1
-XDP1 DP1 P1B ANY VDD VSS sg13g2_nand2_1
 XDP2 DP2 P2B IDLE VDD VSS sg13g2_nor2_1
 XDCK DCKB CLK IDLE VDD VSS sg13g2_nor2_1
 

@@ -4,5 +4,5 @@
 Xota SUMN SUMP OUTP OUTN P1 P1B P2 P2B VCM IBIAS VDD VSS hulmod_ota2
 
 * sampling and integrating capacitors with their switches
-Xsc INP INN SUMP SUMN OUTP OUTN VCMI P1 P1B P1D P1DB P2 P2B VDD VSS hulmod_int2_sc
+Xsc INP INN SUMP SUMN OUTP OUTN VCMI VCM P1 P1B P1D P1DB P2 P2B VDD VSS hulmod_int2_sc
 .ends hulmod_int2

@@ -1,4 +1,4 @@
-.subckt hulmod_int2_sc INP INN SUMP SUMN OUTP OUTN VCMI P1 P1B P1D P1DB P2 P2B VDD VSS
+.subckt hulmod_int2_sc INP INN SUMP SUMN OUTP OUTN VCMI VCM P1 P1B P1D P1DB P2 P2B VDD VSS
 
 * input tracking
 Xtrack_np INP P1D BOTTOMP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ with the pmos, 0.1 % track at ss and -40 C
@@ -13,8 +13,10 @@ Xsample_p TOPP BOTTOMP cap_cmim w=9.6u l=9.6u $ 140 fF, the unit of this integra
 Xsample_n TOPN BOTTOMN cap_cmim w=9.6u l=9.6u $ 140 fF, the unit of this integrator
 
 * integrating phase
-Xshort_n BOTTOMP P2 BOTTOMN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mid-rail, as the tracking gate
-Xshort_p BOTTOMP P2B BOTTOMN VDD sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ mid-rail, as the tracking gate
+Xcm_np BOTTOMP P2 VCM VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ each plate to vcm, not to the other plate, so the capacitors also hold the summing node common mode
+Xcm_pp BOTTOMP P2B VCM VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ twice the width of a plate-to-plate short, which had both capacitors in series
+Xcm_nn BOTTOMN P2 VCM VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as Xcm_np
+Xcm_pn BOTTOMN P2B VCM VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ as Xcm_pp
 Xrelease_p TOPP P2 SUMP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ near 0.2 V, small next to the ota time constant
 Xrelease_n TOPN P2 SUMN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ near 0.2 V, small next to the ota time constant
 

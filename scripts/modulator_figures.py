@@ -13,11 +13,19 @@ LEVELS = 7
 FULL_SCALE = 0.6
 VCM = 0.6
 IBIAS = 10e-6
-STATE_OFFSET = 5.5e-9   # integrators hold in PH1F, before the chopper moves on the CLK rise
+STATE_OFFSET = 11.8e-9  # held states just before the PH1F fall, where int2 and int3 sample
+DECISION_OFFSET = 6.25e-9  # CLK rise, where the comparators see y1
 GAINS = (1.0, 0.5, 0.25)
+# leak per cycle, c / A, from the open-loop gains that int1_ac and int2_ac print at tt
+# (68.6 dB for OTA1 and 40.6 dB for OTA2, schematic)
+LEAKS = (1.0 / 2700, 0.5 / 107, 0.25 / 107)
+STARTUP_FIRST = 4
+STARTUP_LAST = 32
 
 CODE_BITS = ["v(code0)", "v(code1)", "v(code2)"]
 OUTPUTS = [("v(xdut.y1p)", "v(xdut.y1n)"), ("v(xdut.y2p)", "v(xdut.y2n)"), ("v(xdut.y3p)", "v(xdut.y3n)")]
+SUMMING = [("v(xdut.sump)", "v(xdut.sumn)"), ("v(xdut.xint2.sump)", "v(xdut.xint2.sumn)"),
+           ("v(xdut.xint3.sump)", "v(xdut.xint3.sumn)")]
 SOURCES = [("v(vdd_src)", "i(vvdd)"), ("v(refp_src)", "i(vrefp)"), ("v(refn_src)", "i(vrefn)"),
            ("v(vcm_src)", "i(vvcm)"), ("v(vcmi_src)", "i(vvcmi)")]
 
@@ -93,6 +101,41 @@ def startup_cm_mv(columns, at_time):
     return worst * 1e3
 
 
+def window(columns, first, last):
+    """Samples of master cycles first..last, counted from 1 at t = 0."""
+    time = column(columns, "time")
+    start, stop = (first - 1) * PERIOD, last * PERIOD
+    if stop > time[-1]:
+        raise FigureError("the run ends before the end of start-up")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise FigureError(f"no samples in cycles {first} to {last}")
+    return inside
+
+
+def summing_cm_range(columns, first=STARTUP_FIRST, last=STARTUP_LAST):
+    """Lowest and highest summing-node common mode of any integrator over the cycles, in V."""
+    inside = window(columns, first, last)
+    common = np.array([(column(columns, positive)[inside] + column(columns, negative)[inside]) / 2
+                       for positive, negative in SUMMING])
+    return common.min(), common.max()
+
+
+def peak_swing_v(columns, first=STARTUP_FIRST, last=STARTUP_LAST):
+    """Largest differential output of any integrator over the cycles, in V."""
+    inside = window(columns, first, last)
+    return max(np.max(np.abs(column(columns, positive)[inside] - column(columns, negative)[inside]))
+               for positive, negative in OUTPUTS)
+
+
+def decision_weight(held, decided):
+    """Least-squares ratio of y1 at the comparators' decision to y1 held at the end of the same PH1F."""
+    energy = np.dot(held, held)
+    if energy == 0:
+        raise FigureError("y1 holds no signal to weigh")
+    return np.dot(decided, held) / energy
+
+
 def power_mw(columns, start, stop):
     """Mean power delivered by the supply, the references and the bias current over [start, stop]."""
     time = column(columns, "time")
@@ -114,19 +157,19 @@ def states(columns, times):
                      for positive, negative in OUTPUTS])
 
 
-def state_error_pct(outputs, code, vin):
+def state_error_pct(outputs, code, vin, leaks=(0.0, 0.0, 0.0)):
     """Worst integrator's rms step error against the loop equations, in % of its rms step.
 
     outputs[k][n] is integrator k's output held in cycle n and code[n] the code decided from it.
-    Each step is predicted from the recorded previous state, so a dead or wrongly wired
-    integrator shows even where the mean code is right.
+    Each step is predicted from the recorded previous state, less the leak of the finite OTA
+    gain, so a dead or wrongly wired integrator shows even where the mean code is right.
     """
     feedback = (2 * np.asarray(code) - LEVELS) / LEVELS * FULL_SCALE
     inputs = [vin - feedback[:-1], outputs[0][:-1], outputs[1][:-1]]
     worst = 0.0
-    for gain, output, driving in zip(GAINS, outputs, inputs):
+    for gain, leak, output, driving in zip(GAINS, leaks, outputs, inputs):
         measured = np.diff(output)
-        predicted = gain * driving
+        predicted = gain * driving - leak * np.asarray(output[:-1])
         scale = np.sqrt(np.mean(predicted ** 2))
         if scale == 0:
             raise FigureError("an integrator has no predicted step to compare with")
@@ -148,14 +191,22 @@ def main(folder):
     vin = read_vin(os.path.join(folder, "modulator.vin"))
     values = codes(columns, sample_times())
     mean = values.mean()
-    held = states(columns, sample_times() - SAMPLE_OFFSET + STATE_OFFSET)
+    cycle_start = sample_times() - SAMPLE_OFFSET
+    held = states(columns, cycle_start + STATE_OFFSET)
+    decided = states(columns, cycle_start + DECISION_OFFSET)
     start = (FIRST_CYCLE - 1) * PERIOD
     stop = LAST_CYCLE * PERIOD
+    low, high = summing_cm_range(columns)
     print(f"mean code {mean:.5f} over cycles {FIRST_CYCLE} to {LAST_CYCLE}, ideal {ideal_code(vin):.5f}")
     print(f"dc_error_pct = {dc_error_pct(mean, vin):.6f}")
-    print(f"startup_cm_mv = {startup_cm_mv(columns, start):.4f}")
+    print(f"startup_cm_mv = {startup_cm_mv(columns, start + STATE_OFFSET):.4f}")
+    print(f"edge_cm_mv = {startup_cm_mv(columns, start):.4f}")
+    print(f"sum_cm_low_v = {low:.4f}")
+    print(f"sum_cm_high_v = {high:.4f}")
+    print(f"swing_peak_v = {peak_swing_v(columns):.4f}")
     print(f"power_mw = {power_mw(columns, start, stop):.5f}")
-    print(f"state_error_pct = {state_error_pct(held, values, vin):.3f}")
+    print(f"y1_decision_weight = {decision_weight(held[0], decided[0]):.5f}")
+    print(f"state_error_pct = {state_error_pct(held, values, vin, LEAKS):.3f}")
 
 
 if __name__ == "__main__":

@@ -8,14 +8,16 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import modulator_figures as mf  # noqa: E402
 
 NAMES = ["time"] + mf.CODE_BITS + [name for pair in mf.OUTPUTS for name in pair] + \
+        [name for pair in mf.SUMMING for name in pair] + \
         [name for pair in mf.SOURCES for name in pair] + ["v(ibias)"]
 
 
-def waveform(code_of_cycle, vdd=1.2, cycles=160, outputs=None, currents=None):
+def waveform(code_of_cycle, vdd=1.2, cycles=160, outputs=None, currents=None, summing=None, event=None):
     """Piecewise-constant CODE bits that change at each CLK fall, as the sequencer drives them."""
     time = []
     rows = []
     outputs = outputs or [(0.61, 0.6), (0.6, 0.605), (0.602, 0.6)]
+    summing = summing or [(0.15, 0.15), (0.2, 0.2), (0.2, 0.2)]
     currents = currents or {}
     for cycle in range(1, cycles + 2):
         for offset in (0.0, 18.8e-9, 18.9e-9):
@@ -29,6 +31,10 @@ def waveform(code_of_cycle, vdd=1.2, cycles=160, outputs=None, currents=None):
                 row[name] = vdd if (code >> weight) & 1 else 0.0
             for (positive, negative), (vp, vn) in zip(mf.OUTPUTS, outputs):
                 row[positive], row[negative] = vp, vn
+            for (positive, negative), (vp, vn) in zip(mf.SUMMING, summing):
+                row[positive], row[negative] = vp, vn
+            if event:
+                event(cycle, offset, row)
             for voltage, current in mf.SOURCES:
                 row[voltage] = {"v(vdd_src)": vdd, "v(refp_src)": 1.0, "v(refn_src)": 0.2,
                                 "v(vcm_src)": 0.6, "v(vcmi_src)": 0.2}[voltage]
@@ -182,3 +188,71 @@ def test_state_error_takes_the_worst_integrator(order):
     damaged[1] = outputs[1] * common
     damaged[2] = outputs[2] * common * extra
     assert mf.state_error_pct(damaged, code, 0.1) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_summing_range_takes_every_integrator(tmp_path, capsys, order):
+    summing = [(0.15, 0.15), (0.32, 0.30), (-0.05, -0.03)]
+    if order:
+        summing = summing[::-1]
+    write(tmp_path, waveform(lambda cycle: 3, summing=summing), vin=0.0)
+    figures = run(tmp_path, capsys)
+    assert figures["sum_cm_high_v"] == pytest.approx(0.31, abs=1e-6)
+    assert figures["sum_cm_low_v"] == pytest.approx(-0.04, abs=1e-6)
+
+
+def test_swing_window_is_cycles_4_to_32(tmp_path, capsys):
+    # an overload of y2 in cycle 20 counts, one in cycle 40 and one in cycle 2 do not
+    def overload(when):
+        def event(cycle, offset, row):
+            if cycle == when:
+                row["v(xdut.y2p)"], row["v(xdut.y2n)"] = 0.9, 0.3
+        return event
+    write(tmp_path, waveform(lambda cycle: 3, event=overload(20)), vin=0.0)
+    assert run(tmp_path, capsys)["swing_peak_v"] == pytest.approx(0.6, abs=1e-6)
+    for when in (2, 40):
+        write(tmp_path, waveform(lambda cycle: 3, event=overload(when)), vin=0.0)
+        assert run(tmp_path, capsys)["swing_peak_v"] == pytest.approx(0.01, abs=1e-6)
+
+
+def test_startup_read_at_held_instant_and_edge_apart(tmp_path, capsys):
+    # a dip of y1 at the cycle-33 edge shows in edge_cm_mv and not in startup_cm_mv
+    def dip(cycle, offset, row):
+        if cycle == 33 and offset == 0.0:
+            row["v(xdut.y1p)"], row["v(xdut.y1n)"] = 0.57, 0.55
+    write(tmp_path, waveform(lambda cycle: 3, event=dip), vin=0.0)
+    figures = run(tmp_path, capsys)
+    assert figures["edge_cm_mv"] == pytest.approx(40.0, rel=1e-6)
+    assert figures["startup_cm_mv"] < 40.0
+
+
+def test_decision_weight_known_ratio_and_sign():
+    held = np.array([0.1, -0.2, 0.05, 0.3])
+    assert mf.decision_weight(held, 0.97 * held) == pytest.approx(0.97, rel=1e-9)
+    assert mf.decision_weight(held, -0.5 * held) == pytest.approx(-0.5, rel=1e-9)
+    with pytest.raises(mf.FigureError):
+        mf.decision_weight(np.zeros(4), held)
+
+
+def leaky_states(vin, leaks, cycles=128):
+    """States and codes of the loop with each integrator leaking leak * y per cycle."""
+    a1, a2, a3 = 0.8004, 0.2902, 0.0453
+    y = [0.0, 0.0, 0.0]
+    outputs, code = [], []
+    for _ in range(cycles):
+        x = [y[0], y[1] / 0.5, y[2] / 0.125]
+        w = vin + a1 * x[0] + a2 * x[1] + a3 * x[2]
+        n = int(np.clip(np.floor(w / 0.1714 + 4), 0, 7))
+        outputs.append(list(y))
+        code.append(n)
+        v = (2 * n - 7) / 7 * 0.6
+        y = [y[0] * (1 - leaks[0]) + (vin - v), y[1] * (1 - leaks[1]) + 0.5 * y[0],
+             y[2] * (1 - leaks[2]) + 0.25 * y[1]]
+    return np.array(outputs).T, np.array(code)
+
+
+def test_state_error_takes_the_leak_into_account():
+    leaks = (0.0, 0.02, 0.01)
+    outputs, code = leaky_states(0.2, leaks)
+    assert mf.state_error_pct(outputs, code, 0.2, leaks) == pytest.approx(0.0, abs=1e-9)
+    assert mf.state_error_pct(outputs, code, 0.2) > 1.0

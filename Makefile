@@ -3,7 +3,7 @@ CONFIG  := signoff/hulmod.toml
 COSIM   := build/cosim/hulmod_seq_cosim.so
 RTL     := rtl/hulmod_seq.sv rtl/hulmod_seq_cosim.v
 
-.PHONY: all cosim lint test unit signoff modulator switches plots clean
+.PHONY: all cosim lint test unit signoff modulator switches plots layout clean
 
 all: cosim
 
@@ -50,6 +50,23 @@ switches:
 plots:
 	python3 scripts/plot_modulator.py build/signoff/hulmod/spec/modulator/tt_vin_0.3 doc/plots/modulator_tt.png \
 		"hulmod at tt, vin = 0.3 V, schematic (signoff run, modulator bench)"
+
+# Magic writes each generated device cell beside the top cell, so it runs in build/layout.
+# It exits 0 after a script error, so the log and the GDS decide.
+LAYOUT_CELLS := hulmod_int1_sc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CAP_UNIT ?=
+
+layout:
+	mkdir -p build/layout
+	@for cell in $(LAYOUT_CELLS); do \
+		rm -f build/layout/$$cell.mag build/layout/$$cell.gds; \
+		(cd build/layout && CAP_UNIT=$(CAP_UNIT) magic -dnull -noconsole -rcfile $(MAGICRC) \
+			$(abspath layout)/$$cell.tcl < /dev/null > $$cell.log 2>&1); \
+		if grep -q "^Error" build/layout/$$cell.log || ! test -s build/layout/$$cell.gds; then \
+			grep -A3 "^Error" build/layout/$$cell.log; echo "layout of $$cell failed"; exit 1; fi; \
+		grep "^$$cell:" build/layout/$$cell.log; \
+	done
 
 clean:
 	rm -rf build

@@ -1,11 +1,14 @@
 * hulmod_int1 settling after a 0.4 V differential output step, from a supply ramp
 
 .include $ROOT/cells/hulmod_int1.spice
+.include $ROOT/cells/hulmod_int2.spice
+.include $ROOT/cells/hulmod_flash.spice
+* the next stage has floating plates that only the shunt gives an operating point
+.option rshunt=1e12
 
 * supply, bias and references, ramped from 0 V in 100 ns
 vdd vdd 0 pwl(0 0 100n {vdd})
 ibias vdd ibias pwl(0 0 100n 10u)
-xld2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xld3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vcms vcms 0 pwl(0 0 100n 0.6)
 rcm vcms vcm 10
@@ -110,23 +113,17 @@ xint inp inn sump sumn outp outn vrefn vcmi vcm ibias ib2 ib3
 + rlb0 rlb1 rlb2 rlb3
 + chop chopb chop chopb p1s p1sb p2s p2sb vdd 0 hulmod_int1
 
-* next stage, int2 sampling capacitor and seven summer capacitors per side
-xs0p outp vcmi cap_cmim w=9.6u l=9.6u
-xs0n outn vcmi cap_cmim w=9.6u l=9.6u
-xs1p outp 0 cap_cmim w=3.5u l=3.5u
-xs2p outp 0 cap_cmim w=3.5u l=3.5u
-xs3p outp 0 cap_cmim w=3.5u l=3.5u
-xs4p outp 0 cap_cmim w=3.5u l=3.5u
-xs5p outp 0 cap_cmim w=3.5u l=3.5u
-xs6p outp 0 cap_cmim w=3.5u l=3.5u
-xs7p outp 0 cap_cmim w=3.5u l=3.5u
-xs1n outn 0 cap_cmim w=3.5u l=3.5u
-xs2n outn 0 cap_cmim w=3.5u l=3.5u
-xs3n outn 0 cap_cmim w=3.5u l=3.5u
-xs4n outn 0 cap_cmim w=3.5u l=3.5u
-xs5n outn 0 cap_cmim w=3.5u l=3.5u
-xs6n outn 0 cap_cmim w=3.5u l=3.5u
-xs7n outn 0 cap_cmim w=3.5u l=3.5u
+* next stage held in its sampling state, its comparators in reset
+Vnext_hi next_hi_src 0 pwl(0 0 100n {vdd})
+Rnext_hi next_hi_src next_hi 50
+Rnext_lo next_lo 0 50
+Vnext_refp next_refp_src 0 pwl(0 0 100n 1.0)
+Rnext_refp next_refp_src next_refp 10
+Vnext_refn next_refn_src 0 pwl(0 0 100n 0.2)
+Rnext_refn next_refn_src next_refn 10
+Xnext outp outn next_y2p next_y2n vcmi vcm ib2 next_hi next_lo next_hi next_lo next_lo next_hi vdd 0 hulmod_int2
+Xnext_flash vcm vcm outp outn next_y2p next_y2n vcm vcm next_hi next_lo next_lo next_hi next_hi next_refp next_refn
++ nt0 nt1 nt2 nt3 nt4 nt5 nt6 ntb0 ntb1 ntb2 ntb3 ntb4 ntb5 ntb6 vdd 0 hulmod_flash
 
 .control
 set num_threads=1

@@ -1,5 +1,9 @@
 second integrator 0.4 V output step
 .include $ROOT/cells/hulmod_int2.spice
+.include $ROOT/cells/hulmod_int3.spice
+.include $ROOT/cells/hulmod_flash.spice
+* the next stage has floating plates that only the shunt gives an operating point
+.option rshunt=1e12
 
 * supply, references and bias
 Vsupply vdd 0 {vdd}
@@ -40,23 +44,18 @@ Rinn inn_src inn 100
 
 Xdut inp inn outp outn vcmi vcm ibias p1 p1b p1d p1db p2 p2b vdd 0 hulmod_int2
 
-* next stage, third-integrator sampling capacitor and seven summer capacitors per side
-Xnext_p vcmi outp cap_cmim w=6.8u l=6.8u
-Xnext_n vcmi outn cap_cmim w=6.8u l=6.8u
-Xsum_p1 vcm outp cap_cmim w=3u l=3u
-Xsum_p2 vcm outp cap_cmim w=3u l=3u
-Xsum_p3 vcm outp cap_cmim w=3u l=3u
-Xsum_p4 vcm outp cap_cmim w=3u l=3u
-Xsum_p5 vcm outp cap_cmim w=3u l=3u
-Xsum_p6 vcm outp cap_cmim w=3u l=3u
-Xsum_p7 vcm outp cap_cmim w=3u l=3u
-Xsum_n1 vcm outn cap_cmim w=3u l=3u
-Xsum_n2 vcm outn cap_cmim w=3u l=3u
-Xsum_n3 vcm outn cap_cmim w=3u l=3u
-Xsum_n4 vcm outn cap_cmim w=3u l=3u
-Xsum_n5 vcm outn cap_cmim w=3u l=3u
-Xsum_n6 vcm outn cap_cmim w=3u l=3u
-Xsum_n7 vcm outn cap_cmim w=3u l=3u
+* next stage held in its sampling state, its comparators in reset
+Vnext_hi next_hi_src 0 {vdd}
+Rnext_hi next_hi_src next_hi 50
+Rnext_lo next_lo 0 50
+Vnext_refp next_refp_src 0 1.0
+Rnext_refp next_refp_src next_refp 10
+Vnext_refn next_refn_src 0 0.2
+Rnext_refn next_refn_src next_refn 10
+Inext vdd next_ib 10u
+Xnext outp outn next_y3p next_y3n vcmi vcm next_ib next_hi next_lo next_hi next_lo next_lo next_hi vdd 0 hulmod_int3
+Xnext_flash vcm vcm vcm vcm outp outn next_y3p next_y3n next_hi next_lo next_lo next_hi next_hi next_refp next_refn
++ nt0 nt1 nt2 nt3 nt4 nt5 nt6 ntb0 ntb1 ntb2 ntb3 ntb4 ntb5 ntb6 vdd 0 hulmod_flash
 
 .control
 set num_threads=1

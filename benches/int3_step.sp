@@ -1,5 +1,8 @@
 third integrator 0.4 V output step
 .include $ROOT/cells/hulmod_int3.spice
+.include $ROOT/cells/hulmod_flash.spice
+* the next stage has floating plates that only the shunt gives an operating point
+.option rshunt=1e12
 
 * supply, references and bias
 Vsupply vdd 0 {vdd}
@@ -42,21 +45,16 @@ Rinn inn_src inn 100
 
 Xdut inp inn outp outn vcmi vcm ibias p1 p1b p1d p1db p2 p2b vdd 0 hulmod_int3
 
-* next stage, seven summer capacitors per side
-Xsum_p1 vcm outp cap_cmim w=2.4u l=2.4u
-Xsum_p2 vcm outp cap_cmim w=2.4u l=2.4u
-Xsum_p3 vcm outp cap_cmim w=2.4u l=2.4u
-Xsum_p4 vcm outp cap_cmim w=2.4u l=2.4u
-Xsum_p5 vcm outp cap_cmim w=2.4u l=2.4u
-Xsum_p6 vcm outp cap_cmim w=2.4u l=2.4u
-Xsum_p7 vcm outp cap_cmim w=2.4u l=2.4u
-Xsum_n1 vcm outn cap_cmim w=2.4u l=2.4u
-Xsum_n2 vcm outn cap_cmim w=2.4u l=2.4u
-Xsum_n3 vcm outn cap_cmim w=2.4u l=2.4u
-Xsum_n4 vcm outn cap_cmim w=2.4u l=2.4u
-Xsum_n5 vcm outn cap_cmim w=2.4u l=2.4u
-Xsum_n6 vcm outn cap_cmim w=2.4u l=2.4u
-Xsum_n7 vcm outn cap_cmim w=2.4u l=2.4u
+* next stage held in its sampling state, its comparators in reset
+Vnext_hi next_hi_src 0 {vdd}
+Rnext_hi next_hi_src next_hi 50
+Rnext_lo next_lo 0 50
+Vnext_refp next_refp_src 0 1.0
+Rnext_refp next_refp_src next_refp 10
+Vnext_refn next_refn_src 0 0.2
+Rnext_refn next_refn_src next_refn 10
+Xnext_flash vcm vcm vcm vcm vcm vcm outp outn next_hi next_lo next_lo next_hi next_hi next_refp next_refn
++ nt0 nt1 nt2 nt3 nt4 nt5 nt6 ntb0 ntb1 ntb2 ntb3 ntb4 ntb5 ntb6 vdd 0 hulmod_flash
 
 .control
 set num_threads=1

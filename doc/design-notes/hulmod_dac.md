@@ -7,8 +7,9 @@ bank to unit at 9.333 within 0.2 % across the capacitor corners, so the full sca
 
 Each unit's bottom plate has a PMOS to a switched rail and two NMOS to VREFN, one gated by the
 unit's latch output and one by the rail control. The rail of each side is an inverter between
-VREFP and VREFN whose input (RAILG) is NOR(P2, CKB), so the rail sits at VREFP from the PH2F rise
-to the next CLK rise. A P-side unit follows its latch output T and an N-side unit follows TB. All
+VREFP and VREFN whose input (RAILG) is NOR(RP2, RCKB). RP2 and RCKB are PH2F and the inverted CLK,
+which the drivers hold low while no bank is selected, so the rail sits at VREFP from the PH2F rise
+to the next CLK rise in normal running and stays on VREFN through reset. A P-side unit follows its latch output T and an N-side unit follows TB. All
 units that hold a one rise together on the PH2F edge. They return at the next CLK rise, after the
 top plates have left the summing node on the PH2F fall and come back to VCMI on the PH1F rise, and
 the latch outputs change only after that edge, so a decision never moves a plate that is on the

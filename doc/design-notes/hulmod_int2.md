@@ -25,7 +25,7 @@ Each ratio is built from identical instances, so it holds at every corner.
 
 ## Operation
 
-In PH1F the bottom plate of each sampling capacitor tracks its input through a transmission gate on P1D, and the top plate sits on VCMI through an NMOS on P1. The top plate opens first, at the P1 fall, and the input gate opens at the P1D fall half a nanosecond later. In PH2F one transmission gate shorts the two bottom plates and an NMOS on P2 connects each top plate to its summing node. SUMP, the summing node reached from INP, carries the integrating capacitor to OUTP and drives the OTA input that pulls OUTP down, so a positive differential input raises the differential output by the coefficient times the input. The OTA's CMFB refresh capacitors are connected in PH1F (CMC1 = P1) and precharged in PH2F (CMC2 = P2).
+In PH1F the bottom plate of each sampling capacitor tracks its input through a transmission gate on P1D, and the top plate sits on VCMI through an NMOS on P1. The top plate opens first, at the P1 fall, and the input gate opens at the P1D fall half a nanosecond later. In PH2F a transmission gate takes each bottom plate to VCM and an NMOS on P2 connects each top plate to its summing node. SUMP, the summing node reached from INP, carries the integrating capacitor to OUTP and drives the OTA input that pulls OUTP down, so a positive differential input raises the differential output by the coefficient times the input. The OTA's CMFB refresh capacitors are connected in PH1F (CMC1 = P1) and precharged in PH2F (CMC2 = P2).
 
 The tracking gates pass 0.4 to 0.8 V. Their on-resistance at ss, 1.08 V and -40 °C peaks near 0.5 V, at 7.6 kΩ for the 4 µm NMOS and 10 µm PMOS of hulmod_int2 (1.1 ns with 140 fF) and at 21 kΩ for the half-size gate of hulmod_int3 (1.5 ns with 70 fF). Tracking to 0.1 % takes 6.9 time constants, 7.3 ns and 10.3 ns, within the 11.5 ns of PH1F. The margin of hulmod_int3 is small, and its gate can be made twice as wide, without more devices, if the output impedance of hulmod_int2 adds to it. The top-plate and release switches only pass voltages near 0.2 V and are small NMOS devices.
 
@@ -33,22 +33,21 @@ The outputs carry 8 fF of estimated wiring, the summing nodes 4 fF and the botto
 
 ## Summing-node common mode
 
-The shorted bottom plates carry no common-mode charge, so the summing nodes' common mode is pulled
-toward VCMI only by the sampling capacitors' top plates, which return to VCMI in every PH1F and
-share their charge with the summing node in PH2F. The pull is slow. In int2_step at the cold corner
-with its forced start removed (a run outside the signoff configuration), the summing nodes started
-at 0.63 V from the operating point and were at 0.52 V after two cycles, 0.44 V after six and
-0.33 V after fifteen, while settle_ns stayed at 7.8 ns. The step benches start with every phase
-high, which puts the summing nodes on VCMI, the outputs on VCM and the CMFB node on its replica
-level before the clock starts. The whole-modulator bench has no such start: its clocks run from
-the supply ramp, and its startup row covers the result. Driving the bottom plates to VCM in PH2F
-(two more MOSFETs per cell) would give a stronger pull if a corner needs it.
+Each bottom plate returns to VCM in PH2F, so the sampling capacitors carry the difference between
+VCMI and the summing node's common mode in every cycle and hold it near VCMI. The first cut shorted
+the two bottom plates to each other instead. Shorted plates carry no common-mode charge, and in the
+whole-modulator run at tt (modulator bench, vin = 0.3 V, schematic) the summing nodes of int2 and
+int3 then sat between 0.42 and 0.59 V through reset and were still between 0.26 and 0.38 V after
+100 cycles, far from VCMI and near the top of the OTA2 input range at the cold corner, where the
+open-loop gain falls by 6 dB at an input common mode of 0.6 V. A transmission gate per plate to VCM
+(twice the width of the old short, because the two capacitors are no longer in series) costs four
+MOSFETs per cell. int2_settling at the cold corner moved from 7.8 to 8.5 ns (int2_step, schematic).
 
 ## Testbenches
 
-int2_step and int3_step drive the real cell. After the reset, sixteen ordinary 40 MHz cycles settle the CMFB, and then one PH1F samples a differential input of 0.8 V (int2) or 1.6 V (int3), which is released in a 40 ns PH2F window. settle_ns is the time from the window's rise to the last entry of the differential output into ±0.5 % of the step around its own final value. The outputs carry the next stage as kit capacitors: 70 fF and seven 14 fF per side for int2, seven 9 fF per side for int3.
+int2_step and int3_step drive the real cell. After the reset, sixteen ordinary 40 MHz cycles settle the CMFB, and then one PH1F samples a differential input of 0.8 V (int2) or 1.6 V (int3), which is released in a 40 ns PH2F window. settle_ns is the time from the window's rise to the last entry of the differential output into ±0.5 % of the step around its own final value. The outputs carry the real next stage: hulmod_int3 and hulmod_flash for int2, hulmod_flash for int3.
 
-int2_ac and int3_ac copy the integrator's network from the same kit devices and values around a real hulmod_ota2, with its outputs brought out. Inductors of 1 GH give the summing nodes, bottom plates, outputs and CMFB node their DC levels (VCMI, VCM and the replica level) and are open above a few hertz. The differential loop is broken at the OTA outputs with a Tian double injection. The CMFB loop closes inside the OTA, so it cannot be broken there. pm_cm_deg comes from the common-mode output impedance instead, with the CMFB node free and then held by a 1 µF capacitor, as T = Zheld / Zfree - 1. That ratio is exact except that the held node loads the outputs through the sense capacitors by a few femtofarads more. Three copies run together: integrating and loaded (the specification's configuration), PH1F hold with the next stage and the refresh capacitors connected, and PH2F integrating without the next stage.
+hulmod_int2 and hulmod_int3 are each an hulmod_ota2 and a switched-capacitor leaf (hulmod_int2_sc, hulmod_int3_sc), and int2_ac and int3_ac place their break sources between the two, with the real next stage on the outputs. Inductors of 1 GH give the summing nodes, bottom plates, outputs and CMFB node their DC levels (VCMI, VCM and the replica level) and are open above a few hertz. The differential loop is broken at the OTA outputs with a Tian double injection. The CMFB loop closes inside the OTA, so it cannot be broken there. pm_cm_deg comes from the common-mode output impedance instead, with the CMFB node free and then held by a 1 µF capacitor, as T = Zheld / Zfree - 1. That ratio is exact except that the held node loads the outputs through the sense capacitors by a few femtofarads more. Three copies run together: integrating and loaded (the specification's configuration), PH1F hold with the next stage and the refresh capacitors connected, and PH2F integrating without the next stage.
 
 ## Measured figures
 

@@ -1,9 +1,10 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/hulmod.toml
+ANALOG  := signoff/hulmod_int1.toml
 COSIM   := build/cosim/hulmod_seq_cosim.so
 RTL     := rtl/hulmod_seq.sv rtl/hulmod_seq_cosim.v
 
-.PHONY: all cosim lint test unit signoff modulator switches plots layout clean
+.PHONY: all cosim lint test unit signoff modulator switches plots layout crossings clean
 
 all: cosim
 
@@ -23,8 +24,9 @@ lint:
 unit:
 	python3 -m pytest -q tests
 
-signoff: cosim
-	$(SIGNOFF) run $(CONFIG)
+# the drawn configuration runs first because it is short, and a failure in one still runs the other
+signoff: cosim layout
+	status=0; $(SIGNOFF) run $(ANALOG) || status=1; $(SIGNOFF) run $(CONFIG) || status=1; exit $$status
 
 test: lint unit signoff
 
@@ -67,6 +69,17 @@ layout:
 			grep -A3 "^Error" build/layout/$$cell.log; echo "layout of $$cell failed"; exit 1; fi; \
 		grep "^$$cell:" build/layout/$$cell.log; \
 	done
+
+# each block's shortest bench at the crossings of the ranges, from its tt run; results recorded in doc/crossings.md
+CROSSING_BENCHES := int1_step int2_step int3_step int1_ac int2_ac int3_ac comp_tran comp_offset
+crossings: cosim layout
+	@for bench in $(CROSSING_BENCHES) tracking_distortion int1_loop; do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt > /dev/null 2>&1 || true; done
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do scripts/crossings.sh $$bench || status=1; done; \
+	scripts/crossings.sh tracking_distortion "python3 scripts/tracking_figures.py" || status=1; \
+	scripts/crossings.sh int1_loop "python3 scripts/int1_loop_figures.py" || status=1; \
+	$(MAKE) switches || status=1; exit $$status
 
 clean:
 	rm -rf build

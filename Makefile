@@ -59,10 +59,12 @@ LAYOUT_CELLS := hulmod_int1_sc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CAP_UNIT ?=
 
+# Device cells are saved as .mag too, and the old ones are removed first so
+# that no stale generated cell is read back.
 layout:
 	mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
 	@for cell in $(LAYOUT_CELLS); do \
-		rm -f build/layout/$$cell.mag build/layout/$$cell.gds; \
 		(cd build/layout && CAP_UNIT=$(CAP_UNIT) magic -dnull -noconsole -rcfile $(MAGICRC) \
 			$(abspath layout)/$$cell.tcl < /dev/null > $$cell.log 2>&1); \
 		if grep -q "^Error" build/layout/$$cell.log || ! test -s build/layout/$$cell.gds; then \

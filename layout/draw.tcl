@@ -46,7 +46,7 @@ proc draw::stack {x y from to} {
 
 # vertical metal4 between a via stack and a metal5 track
 
-proc draw::vertical {net x y1 y2 {width 0.26}} {
+proc draw::blocking {net x y1 y2 {width 0.26}} {
     variable verticals
     set low [expr {min($y1, $y2) - 0.15}]
     set high [expr {max($y1, $y2) + 0.15}]
@@ -55,8 +55,19 @@ proc draw::vertical {net x y1 y2 {width 0.26}} {
         if {$other_net eq $net} continue
         set gap [expr {abs($other_x - $x) - ($width + $other_width) / 2.0}]
         if {$gap < 0.21 && $low < $other_high + 0.21 && $other_low < $high + 0.21} {
-            error "metal4 of $net at x=$x meets metal4 of $other_net at x=$other_x"
+            return $other
         }
+    }
+    return {}
+}
+
+proc draw::vertical {net x y1 y2 {width 0.26}} {
+    variable verticals
+    set low [expr {min($y1, $y2) - 0.15}]
+    set high [expr {max($y1, $y2) + 0.15}]
+    set other [blocking $net $x $y1 $y2 $width]
+    if {$other ne ""} {
+        error "metal4 of $net at x=$x meets metal4 of [lindex $other 0] at x=[lindex $other 1]"
     }
     lappend verticals [list $net $x $low $high $width]
     rect m4 [expr {$x - $width / 2.0}] $low [expr {$x + $width / 2.0}] $high

@@ -10,8 +10,10 @@ int1_loop: delivered packets of hulmod_int1 in every cycle of a frame
 .param ramp=100n
 
 * supply and references, each ramped with VDD from 0 V in 100 ns
+* the supply is taken straight from its source, because behind 0.5 ohm the ramp stopped at 59 ns
+* with 'timestep too small' on VDD once the leaf was extracted
 VVDD vdd_src 0 pwl(0 0 {ramp} {vdd})
-RVDD vdd_src VDD 0.5
+VVDDL vdd_src VDD 0
 VREFP refp_src 0 pwl(0 0 {ramp} 1.0)
 RREFP refp_src VREFP 10
 VREFN refn_src 0 pwl(0 0 {ramp} 0.2)

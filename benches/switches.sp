@@ -5,16 +5,18 @@ Switch on-resistance at the passed voltages
 Vsupply vdd 0 {vdd}
 
 * first integrator banks
-Xbank_input_0p45_n a_bank_input_0p45 vdd b_bank_input_0p45 0 sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ XM0P1 of hulmod_int1
-Xbank_input_0p45_p a_bank_input_0p45 0 b_bank_input_0p45 vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ XM0P2 of hulmod_int1
+* bootstrapped track gate, its gate held 0.9 of VDD above the input as the boost capacitor leaves it
+.param boost=0.9
+Xbank_input_0p45 a_bank_input_0p45 g_bank_input_0p45 b_bank_input_0p45 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ XM0P1 of hulmod_int1_sc
+Vg_bank_input_0p45 g_bank_input_0p45 0 {0.45 + boost*vdd}
 Va_bank_input_0p45 a_bank_input_0p45 0 {0.45 + dv}
 Vb_bank_input_0p45 b_bank_input_0p45 0 {0.45 - dv}
-Xbank_input_0p6_n a_bank_input_0p6 vdd b_bank_input_0p6 0 sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ XM0P1 of hulmod_int1
-Xbank_input_0p6_p a_bank_input_0p6 0 b_bank_input_0p6 vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ XM0P2 of hulmod_int1
+Xbank_input_0p6 a_bank_input_0p6 g_bank_input_0p6 b_bank_input_0p6 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ XM0P1 of hulmod_int1_sc
+Vg_bank_input_0p6 g_bank_input_0p6 0 {0.6 + boost*vdd}
 Va_bank_input_0p6 a_bank_input_0p6 0 {0.6 + dv}
 Vb_bank_input_0p6 b_bank_input_0p6 0 {0.6 - dv}
-Xbank_input_0p75_n a_bank_input_0p75 vdd b_bank_input_0p75 0 sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ XM0P1 of hulmod_int1
-Xbank_input_0p75_p a_bank_input_0p75 0 b_bank_input_0p75 vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ XM0P2 of hulmod_int1
+Xbank_input_0p75 a_bank_input_0p75 g_bank_input_0p75 b_bank_input_0p75 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ XM0P1 of hulmod_int1_sc
+Vg_bank_input_0p75 g_bank_input_0p75 0 {0.75 + boost*vdd}
 Va_bank_input_0p75 a_bank_input_0p75 0 {0.75 + dv}
 Vb_bank_input_0p75 b_bank_input_0p75 0 {0.75 - dv}
 Xbank_top_0p14 a_bank_top_0p14 vdd b_bank_top_0p14 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ XM0P3 of hulmod_int1

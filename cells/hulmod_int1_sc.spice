@@ -14,7 +14,7 @@ XCB0P CH0P CL0P cap_cmim w=10u l=10u $ boost capacitor, 152 fF, about ten times 
 XM0P6 CL0P TRKB0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ boost capacitor bottom to ground while open
 XM0P7 CH0P G0P VDD CH0P sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges the boost capacitor to VDD within 13 ns open, well on the boost node
 XM0P8 G0P VDD X0P VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode, keeps the boosted gate off the pull-down's drain
-XM0P9 X0P TRKB0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gate pull-down, slow enough to spread the channel charge to the input side
+XM0P9 X0P TRKB0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gate pull-down, gate off 0.4 ns after the PH1FD fall, before the bottom-plate switch closes
 XM0P10 G0P K0P CH0P CH0P sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ boost capacitor onto the gate while tracking
 XM0P11 CL0P G0P INP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ boost capacitor bottom follows the input, so Vgs stays at the stored VDD
 XM0P12 K0P TRK0 CL0P VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starts the boost pmos at the track edge

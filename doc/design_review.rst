@@ -151,3 +151,95 @@ Second reading
        recorded previous state and code with the loop equations. The worst integrator's rms
        step error is the figure ``state_error_pct``.
      - ``loop_states`` row of the project's configuration (at most 10 %, every corner and input)
+
+Review of the first circuit
+---------------------------
+
+The first landed circuit was read as a designer would, and each weak point below was simulated one
+block at a time on the schematic outside the signoff configuration before it was repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - One bank behind its transmission gate (5 and 10 um, 349 fF, 100 ohm source) tracking a
+       97.7 kHz sine at -6 dBFS gave -66 dBc of third harmonic at the cold corner, because the
+       gate's mid-rail resistance (6.7 kohm there) makes the tracking lag nonlinear.
+     - serious
+     - @R1_FIX@
+     - ``tracking_distortion`` row of the project's configuration (at most -88 dBc, every corner)
+   * - R2
+     - The folding sinks, the output sources and the cascode boosters of OTA1 sat outside the
+       chopper, about 40 uV of flicker noise at the modulator input at tt against 8 uV of budget.
+     - serious
+     - @R2_FIX@
+     - @R2_COVER@
+   * - R3
+     - OTA1's white noise added 55 to 60 % to the kT/C noise, leaving about 72.2 dB at the slow
+       corner against the 1 dB margin of the plan.
+     - serious
+     - The banks grow to 400 fF (two 200 fF units each, DAC units scaled with them). @R3_FIX@
+     - @R3_COVER@
+   * - R4
+     - The loop states were read 5.5 ns into PH1F, while y1 still recovers from the load of the
+       next stage, and int3 was compared with a lossless integrator.
+     - moderate
+     - The modulator bench reads the states 11.8 ns into the cycle, just before the PH1F fall,
+       predicts each step with the leak of the OTA gain (68.6 dB for OTA1 and 40.6 dB for OTA2 at
+       tt, from int1_ac and int2_ac), and prints y1 at the comparators' decision against y1 held
+       as ``y1_decision_weight``. ``int1_loop`` fits the delivered bank and DAC fractions of every
+       cycle of the frame at reltol 1e-4.
+     - ``loop_states`` row, ``int1_fraction_spread`` row (at most 0.1 %, every corner)
+   * - R5
+     - comp_tran's operating point came only from the transient fallback.
+     - moderate
+     - @R5_FIX@
+     - ``comp_delay`` row
+   * - R6
+     - The comparator offset sigma of 8.48 mV at the gates (about 25 mV at u) left little
+       margin, and the -3.7 mV error of the outer slice at fast was not explained.
+     - moderate
+     - @R6_FIX@
+     - ``comp_offset`` row
+   * - R7
+     - In reset the DAC ran with no bank charge against it and lifted the first integrator's
+       summing nodes to 0.53 to 0.60 V, where the OTA1 input pair is off at the cold corner. The
+       shorted bottom plates of int2 and int3 carried no common-mode charge, so their summing
+       nodes also sat near 0.5 V through reset and between 0.26 and 0.38 V after 100 cycles. The
+       startup row read a steady dip at the phase edge.
+     - serious
+     - While no bank is selected the DAC rails stay on VREFN and the DAC top plates keep moving
+       between VCMI and the summing nodes, which holds the summing nodes near VCMI. The bottom
+       plates of int2 and int3 return to VCM in PH2F. ``startup_cm_mv`` is read just before the
+       PH1F fall of cycle 33 and the edge dip is printed apart as ``edge_cm_mv``.
+     - ``summing_cm_high``, ``summing_cm_low`` and ``startup_swing`` rows (modulator bench,
+       cycles 4 to 32, every corner and input)
+   * - R8
+     - int1_ac broke the common-mode loop inside a cap_cmim subcircuit, a node that an extracted
+       netlist does not have.
+     - serious
+     - hulmod_int1 is an OTA core (hulmod_ota1, VCTL a port) and a switched-capacitor leaf
+       (hulmod_int1_sc, with the CMFB capacitors). int1_ac breaks the differential loop at the
+       OTA outputs and the common-mode loop at VCTL between the two. At tt on the schematic the
+       old break gave 86.72 degrees and the new one 86.66 degrees (a scratch copy of int1_ac with
+       both). int2 and int3 are split the same way, and every loop-gain and step bench now loads
+       the integrator with the real next stage.
+     - ``int1_pm``, ``int1_cm_pm``, ``int1_pm_phases`` rows
+   * - R9
+     - The whole-circuit run had little time to spare against the 8 minutes of the budget.
+     - moderate
+     - The run is timed in every signoff run and recorded in the README.
+     - CI time of every landing
+   * - R10
+     - The noiseless in-band error of the whole circuit at tt was 4 dB above the ideal loop on the
+       same record.
+     - serious
+     - @R10_FIX@
+     - ``int1_loop`` figures ``packet_dependence_pct`` and ``dac_memory_pct``; the transistor
+       validation against the model is not built yet

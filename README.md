@@ -88,9 +88,11 @@ machine. The whole `signoff run` took about 16 minutes on eight cores.
 | cell | content |
 |---|---|
 | hulmod | top level, the blocks below and the sequencer through d_cosim |
-| hulmod_int1 | four input banks, integrating capacitors, switches, instance of hulmod_ota1 |
-| hulmod_ota1 | folded cascode with PMOS input, chopped at fs/2, SC common-mode feedback refreshed by PH1S and PH2S, bias for the whole modulator |
-| hulmod_int2, hulmod_int3 | sampling and integrating capacitors, switches, instance of hulmod_ota2 |
+| hulmod_int1 | hulmod_ota1 and hulmod_int1_sc |
+| hulmod_int1_sc | four input banks with bootstrapped track switches, integrating capacitors, switches, the capacitors and switches of OTA1's common-mode feedback (drawn) |
+| hulmod_ota1 | folded cascode with PMOS input, chopped at fs/2, bias for the whole modulator |
+| hulmod_int2, hulmod_int3 | hulmod_ota2 and hulmod_int2_sc or hulmod_int3_sc |
+| hulmod_int2_sc, hulmod_int3_sc | sampling and integrating capacitors with their switches |
 | hulmod_ota2 | smaller folded cascode with SC common-mode feedback |
 | hulmod_flash | seven hulmod_comp, one hulmod_ladder, shared summer switches |
 | hulmod_comp | passive summer, StrongARM, SR latch |
@@ -121,7 +123,7 @@ every switch at the corner crossings is in doc/switches.md.
 ## Use
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Verilator,
-make, a C++ compiler, Python 3 with NumPy and pytest, the IHP SG13G2 kit at
+Magic, KLayout and Netgen, make, a C++ compiler, Python 3 with NumPy and pytest, the IHP SG13G2 kit at
 $PDK_ROOT/ihp-sg13g2, and `signoff`, the sign-off command of this workplace, which judges every
 row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. A run
 that ends in SIGNOFF OPEN has failed only on rows listed in signoff/pending.
@@ -135,8 +137,12 @@ Run the tests (the command that CI runs):
     make test
 
 `make test` lints the sequencer, runs the unit tests of the figure scripts, builds the sequencer
-library for d_cosim, and runs `signoff run` on signoff/hulmod.toml. `make switches` runs the
-switch on-resistance bench at the corner crossings, and `make plots` (with matplotlib) redraws
+library for d_cosim, draws the layout (`make layout`, Magic in batch from the scripts in layout/),
+and runs `signoff run` on signoff/hulmod_int1.toml (the drawn first-integrator leaf: DRC, LVS,
+extraction and its capacitor-ratio row) and on signoff/hulmod.toml (every row of the
+specification, with the drawn leaf simulated extracted). `make switches` runs the
+switch on-resistance bench at the corner crossings, `make crossings` runs each block's shortest
+bench once at the crossings of the ranges, and `make plots` (with matplotlib) redraws
 the plot above from the last signoff run.
 
 ## Open items

@@ -5,6 +5,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from modulator_figures import FigureError, column, load  # noqa: E402,F401
+
 PERIOD = 25e-9
 BANKS = 4
 READ_OFFSET = 12.95e-9     # track gate off, release not yet closed
@@ -18,36 +21,6 @@ PROBE = {"gate": "v(xsc.g0p)", "boost_top": "v(xsc.ch0p)", "boost_bottom": "v(xs
          "pass_gate": "v(xsc.k0p)", "cascode": "v(xsc.x0p)", "plate": "v(xsc.b0p)", "top": "v(xsc.t0p)",
          "input": "v(inp)",
          "supply": "v(vdd)", "track": "v(trk0)", "track_bar": "v(trkb0)"}
-
-
-class FigureError(Exception):
-    pass
-
-
-def load(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise FigureError(f"no simulation output at {path}")
-    with open(path) as handle:
-        names = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise FigureError(f"unreadable simulation output in {path}: {error}")
-    if not names or data.size == 0 or data.shape[1] != len(names):
-        raise FigureError(f"{path} has {len(names)} names and {data.shape[1] if data.size else 0} columns")
-    if not np.all(np.isfinite(data)):
-        raise FigureError(f"{path} holds a value that is not a number")
-    columns = {name.lower(): data[:, index] for index, name in enumerate(names)}
-    if np.any(np.diff(columns[names[0].lower()]) < 0):
-        raise FigureError(f"time in {path} does not increase")
-    return columns
-
-
-def column(columns, name):
-    if name not in columns:
-        raise FigureError(f"the simulation output has no column {name}")
-    return columns[name]
 
 
 def read_record(path):

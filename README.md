@@ -7,8 +7,8 @@ is hand-written SPICE on sg13_lv devices at 1.2 V, with the kit's cap_cmim capac
 resistors and sg13g2 standard cells, and a SystemVerilog sequencer that runs through d_cosim in
 the whole-circuit transient.
 
-The first integrator samples the input on four banks of 349 fF per side, each at a quarter of the
-master clock. A bank tracks the input for three and a half cycles, samples on its own PH1F fall and
+The first integrator samples the input on four banks of 400 fF per side, each at a quarter of the
+master clock. A bank tracks the input for three and a half cycles through a bootstrapped switch, samples on its own PH1F fall and
 is released into the first integrator on the PH2F edge of its cycle together with the charge of the
 3-bit DAC. Every master cycle therefore brings one input sample and one DAC charge, and the loop is
 time-invariant at 40 MHz. The second and third integrators run at the full rate with capacitors
@@ -31,11 +31,15 @@ feed-forward. Its noise transfer function at the master rate is
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hulmod.toml` (the last step of `make test`)
-on the schematic netlists, with estimated wire loads, at the corners tt (1.2 V, 27 C), slow (ss,
+Every figure below comes from `signoff run signoff/hulmod.toml` (the last step of `make test`),
+with the drawn switched-capacitor leaf of the first integrator (hulmod_int1_sc) as its extracted
+netlist and every other block as its schematic with estimated wire loads, at the corners tt (1.2 V, 27 C), slow (ss,
 1.08 V, 105 C), cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C). "Where" names the corner
-and input of the worst figure. The last row is the project's own check of the loop equations.
-Rows that show no figure belong to parts not built yet and are listed in signoff/pending.
+and input of the worst figure. The rows after the specification's own are the project's: the loop
+equations, the summing-node common mode and output swing in start-up, the first integrator's
+in-loop fractions and the sampler's distortion. signoff reports every figure as "on the schematic"
+because the OTA core of the first integrator is not drawn yet. Rows that show no figure belong to
+parts not built yet, and they and every row not met are listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -38,7 +38,7 @@ The rise of 9 to 18 mV between the two is the bank's own common-mode packet, whi
 
 ## Input sampler
 
-Each bank side tracks through one bootstrapped NMOS (XMkS1, 1 µm), whose gate is driven from a 152 fF boost capacitor (XCBkS) that is charged to VDD while the gate is open. While tracking, the capacitor sits between the input and the gate, so the gate is a fixed 0.90 to 0.92 of VDD above the input at every input level (0.995 V at 1.08 V and -40 °C, 1.096 V at tt) and the on-resistance no longer follows the input. The devices are written flat in hulmod_int1_sc, eleven MOSFETs and the capacitor for each of the eight bank sides, with the gates TRKk and TRKBk from hulmod_drivers. The whole modulator then holds 657 MOSFETs.
+Each bank side tracks through one bootstrapped NMOS (XMkS1, 1 µm), whose gate is driven from a 152 fF boost capacitor (XCBkS) that is charged to VDD while the gate is open. While tracking, the capacitor sits between the input and the gate, so the gate is a fixed 0.90 to 0.92 of VDD above the input at every input level (0.97 to 1.19 V over the corners) and the on-resistance no longer follows the input. The devices are written flat in hulmod_int1_sc, eleven MOSFETs and the capacitor for each of the eight bank sides, with the gates TRKk and TRKBk from hulmod_drivers. The whole modulator then holds 657 MOSFETs.
 
 | device | W (µm) | between | gate | function |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ Each bank side tracks through one bootstrapped NMOS (XMkS1, 1 µm), whose gate i
 | XMkS14 (PMOS) | 0.5 | K and VDD | TRKk | keeps XMkS10 off while open |
 | XMkS15 | 0.5 | CL and bottom plate | TRKk | holds CL at the plate until the gate is up |
 
-A bank's gate is open from its PH1FD fall to the PH1FD rise of the next cycle, 13 ns in normal running and in every cycle of reset, when the banks track in PH1FD alone. That is enough to recharge the boost capacitor completely at every corner, and the gate drive at the first sample after reset equals the lowest one of the record. The gate comes within 0.3 V of the bottom plate at most 0.39 ns after the PH1FD fall (slow), at least 0.3 ns before the bottom-plate switch closes. The track switch is kept small because its turn-off charge lands on the bottom plate, which floats with the top plate once the top-plate switch has opened. With 1 µm the top plate stays above ground while its charge is held (lowest 57 to 96 mV), so no junction or off switch on it conducts.
+A bank's gate is open from its PH1FD fall to the PH1FD rise of the next cycle, 13 ns in normal running and in every cycle of reset, when the banks track in PH1FD alone. That is enough to recharge the boost capacitor completely at every corner, and the gate drive at the first sample after reset equals the lowest one of the record. The gate comes within 0.3 V of the bottom plate at most 0.39 ns after the PH1FD fall (slow), at least 0.3 ns before the bottom-plate switch closes. The track switch is kept small because its turn-off charge lands on the bottom plate, which floats with the top plate once the top-plate switch has opened. With 1 µm the top plate stays above ground while its charge is held (lowest 57 to 96 mV over the corners), so no junction or off switch on it conducts.
 
 The largest gate-source or gate-drain voltage of any of these devices is VDD in both phases. At the track edges it overshoots VDD by up to 108 mV (ss, 1.08 V, -40 °C) for at most 0.2 ns, from the coupling of the TRKk edge into K and from CL rising to the plate before the gate does.
 
@@ -65,15 +65,15 @@ The tracking_distortion bench drives hulmod_drivers from bench phases (50 Ω, 10
 
 | figure (tracking_distortion, schematic) | tt | slow | cold | fast | ff, 1.08 V, 105 °C | limit |
 |---|---|---|---|---|---|---|
-| hd2_dbc | -179.0 | -170.6 | -150.1 | -156.0 | FFHOT_HD2 | ≤ -88 |
-| hd3_dbc | -119.1 | -110.0 | -104.5 | -121.9 | FFHOT_HD3 | ≤ -88 |
-| hd_held_worst_dbc | -116.9 | -109.8 | -105.1 | -117.2 | FFHOT_HELD | |
-| boost_first_v, gate drive at the first sample after reset | 1.096 | 0.995 | 0.996 | 1.192 | FFHOT_BOOST | |
-| top_least_v, lowest top plate while held | 0.073 | 0.096 | 0.095 | 0.057 | FFHOT_TOP | |
-| stress_over_vdd_mv | 96.7 | 92.3 | 107.6 | 93.2 | FFHOT_STRESS | |
-| analysis time, s | 1066 | 1000 | 1080 | 1106 | FFHOT_TIME | |
+| hd2_dbc | -179.0 | -170.6 | -150.1 | -156.0 | -162.4 | ≤ -88 |
+| hd3_dbc | -119.1 | -110.0 | -104.5 | -121.9 | -116.3 | ≤ -88 |
+| hd_held_worst_dbc | -116.9 | -109.8 | -105.1 | -117.2 | -116.9 | |
+| boost_first_v, gate drive at the first sample after reset | 1.096 | 0.995 | 0.996 | 1.192 | 0.970 | |
+| top_least_v, lowest top plate while held | 0.073 | 0.096 | 0.095 | 0.057 | 0.084 | |
+| stress_over_vdd_mv | 96.7 | 92.3 | 107.6 | 93.2 | 75.1 | |
+| analysis time, s | 1066 | 1000 | 1080 | 1106 | 3768 | |
 
-The ff, 1.08 V, 105 °C column comes from the cold run's deck, rerun by hand with its corner lines changed. The rows tt to fast come from `signoff sim --schematic`, one bench at one corner on a machine shared with other runs. One run takes 17 to 19 minutes of analysis time, so the bench sets minutes = 40. A record of several tone periods would take one such time for each period. The cold run repeated with reltol = 1e-4 gave RT4_FIGURES.
+The columns tt to fast come from `signoff sim --schematic`, one bench at one corner on a machine shared with other runs. The ff, 1.08 V, 105 °C column is the cold run's deck rerun by hand with its corner lines changed (mos_ff, res, cap and hbt bcs, 105 °C), on a machine then loaded about twice over, which explains its time. One run takes 17 to 19 minutes of analysis time, so the bench sets minutes = 40. A record of several tone periods would take one such time for each period.
 
 ## Design failures
 

@@ -32,8 +32,8 @@ feed-forward. Its noise transfer function at the master rate is
 ## Results
 
 Every figure below comes from `signoff run signoff/hulmod.toml` (the last step of `make test`),
-with the drawn switched-capacitor leaf of the first integrator (hulmod_int1_sc) as its extracted
-netlist and every other block as its schematic with estimated wire loads, at the corners tt (1.2 V, 27 C), slow (ss,
+on the schematic netlists, with estimated wire loads (the drawn leaf hulmod_int1_sc is checked in
+signoff/hulmod_int1.toml and not yet simulated extracted here), at the corners tt (1.2 V, 27 C), slow (ss,
 1.08 V, 105 C), cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C). "Where" names the corner
 and input of the worst figure. The rows after the specification's own are the project's: the loop
 equations, the summing-node common mode and output swing in start-up, the first integrator's

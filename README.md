@@ -82,10 +82,15 @@ The plot shows the first 160 master cycles of the whole-modulator run at tt with
 The grey band is the supply ramp, the 8 cycles of reset and the rest of the 32 start-up cycles.
 The mean code over cycles 33 to 160 is 5.258 against the ideal 5.250.
 
-One whole-modulator run (one corner, one input, 4 us) has 523 MOSFETs. It took 395 to 467 s of
-ngspice analysis time on one thread in that signoff run, with twelve such runs sharing the
-machine's eight cores, and 410 s (6 min 53 s in all) for `make modulator` alone on an idle
-machine. The whole `signoff run` took about 16 minutes on eight cores.
+The table and the plot above are from the signoff run of the previous landing and do not yet
+reflect the repaired circuit. The clean-clone run of `bash .ci/run` on this change (commit 5430333,
+empty HOME, eight cores shared with design simulations) did not pass: signoff/hulmod_int1.toml
+ended SIGNOFF PASS, and signoff/hulmod.toml ended SIGNOFF FAIL after 4340 s in its spec group.
+One whole-modulator run (one corner, one input, 4 us) now has 657 MOSFETs. At slow the three runs
+took 1139 to 1159 s of ngspice analysis time on one thread with the extracted leaf, against the
+480 s of the budget. The runs at tt and cold were stopped at the bench's 20-minute limit, and two
+runs at fast stopped with 'timestep too small'. The run limit has since been raised to 60 minutes
+and the leaf is simulated as its schematic again, which has not yet been through CI.
 
 ## Blocks
 

@@ -6,7 +6,7 @@ Every switch in the modulator is an sg13_lv device of minimum length (0.13 µm) 
 
 | switch | cell and instances | devices, W (µm) | passes | closed during |
 |---|---|---|---|---|
-| bank_input | hulmod_int1, XMkP1, XMkP2, XMkN1, XMkN2 (k = 0 to 3) | N 5, P 10 | input, 0.45 to 0.75 V | tracking, three cycles |
+| bank_input | hulmod_int1_sc, XMkP1, XMkN1 (k = 0 to 3), bootstrapped | N 1, gate 0.9 of VDD above the input | input, 0.45 to 0.75 V | tracking, three cycles |
 | bank_top | hulmod_int1, XMkP3, XMkN3 | N 1 | VCMI | tracking |
 | bank_release | hulmod_int1, XMkP4, XMkN4 | N 4 | summing node, 0.14 to 0.2 V | PH2F of the bank's cycle |
 | bank_bottom | hulmod_int1, XMkP5, XMkN5 | N 4 | VREFN | PH2FD of the bank's cycle |
@@ -41,13 +41,13 @@ The CMFB control level is the sink replica level. It was read from the integrato
 
 ## On-resistance
 
-The switches bench places a copy of each switch, with the sizes and junction areas of its cell, between two sources 1 mV apart that are centred on the voltage it passes. The resistance is 1 mV over the mean of the two source currents, which removes junction leakage to the bulk. Each figure is printed as the switch name, the voltage with p for the decimal point and `_ohm` (for example `bank_input_0p45_ohm`). The bench is not a signoff row. `make switches` runs it at the three settings below, all at 1.08 V, and leaves each deck and log in build/switches/. The figures are schematic and come from that run.
+The switches bench places a copy of each switch, with the sizes and junction areas of its cell, between two sources 1 mV apart that are centred on the voltage it passes. The resistance is 1 mV over the mean of the two source currents, which removes junction leakage to the bulk. Each figure is printed as the switch name, the voltage with p for the decimal point and `_ohm` (for example `bank_input_0p45_ohm`). The bench is not a signoff row. `make switches` runs it at the three settings below, all at 1.08 V, and leaves each deck and log in build/switches/. The figures are schematic and come from that run; the bank_input rows come from its rerun with the bootstrapped track switch, whose gate the bench holds 0.9 of VDD above the input.
 
 | switch | V | ss, -40 °C (Ω) | ss, 105 °C (Ω) | ff, 105 °C (Ω) |
 |---|---|---|---|---|
-| bank_input | 0.45 | 2080 | 1130 | 482 |
-| bank_input | 0.6 | 6690 | 1840 | 575 |
-| bank_input | 0.75 | 882 | 742 | 399 |
+| bank_input | 0.45 | 1408 | 1509 | 1194 |
+| bank_input | 0.6 | 1508 | 1591 | 1243 |
+| bank_input | 0.75 | 1612 | 1675 | 1292 |
 | bank_top | 0.14 | 1350 | 1460 | 1160 |
 | bank_top | 0.2 | 1770 | 1790 | 1330 |
 | bank_release | 0.14 | 277 | 311 | 259 |

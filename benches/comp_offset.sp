@@ -1,108 +1,71 @@
-comp_offset: hulmod_comp input offset of the outermost slice by successive approximation
+comp_offset: hulmod_comp offset of slice 0 in the flash by successive approximation
+.include $ROOT/cells/hulmod_flash.spice
 
 .param vcm=0.6 lsb=0.171429
 
-* one slice with the flash's switches and the load of the other six slices
-.subckt fixture UPS UNS TAPP TAPN CM P1 P1B P2 P2B CKB Q QB VDD VSS
-RUP UPS INP 100
-RUN UNS INN 100
-RY1P CM Y1P 100
-RY1N CM Y1N 100
-RY2P CM Y2P 100
-RY2N CM Y2N 100
-RY3P CM Y3P 100
-RY3N CM Y3N 100
-
-XUPN INP P1 SUP VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XUPP INP P1B SUP VDD sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XUNN INN P1 SUN VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XUNP INN P1B SUN VDD sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XUSN SUP P2 SUN VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XUSP SUP P2B SUN VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XAPN Y1P P1 SY1P VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XAPP Y1P P1B SY1P VDD sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XANN Y1N P1 SY1N VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XANP Y1N P1B SY1N VDD sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XASN SY1P P2 SY1N VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XASP SY1P P2B SY1N VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XBPN Y2P P1 SY2P VSS sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XBPP Y2P P1B SY2P VDD sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XBNN Y2N P1 SY2N VSS sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XBNP Y2N P1B SY2N VDD sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XBSN SY2P P2 SY2N VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XBSP SY2P P2B SY2N VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XCPN Y3P P1 SY3P VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XCPP Y3P P1B SY3P VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XCNN Y3N P1 SY3N VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XCNP Y3N P1B SY3N VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XCSN SY3P P2 SY3N VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCSP SY3P P2B SY3N VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* other six slices and the wiring
-CLUP SUP 0 162f
-CLUN SUN 0 162f
-CLAP SY1P 0 131f
-CLAN SY1N 0 131f
-CLBP SY2P 0 98f
-CLBN SY2N 0 98f
-CLCP SY3P 0 65f
-CLCN SY3N 0 65f
-
-XDUT SUP SY1P SY2P SY3P SUN SY1N SY2N SY3N TAPP TAPN P2 CKB Q QB VDD VSS hulmod_comp
-
-* dac inputs on q and qb
-XLQ1 LQ1 Q VDD VDD VSS sg13g2_nand2_1
-XLQ2 LQ2 VDD Q VDD VSS sg13g2_nand2_1
-XLB1 LB1 QB VDD VDD VSS sg13g2_nand2_1
-XLB2 LB2 VDD QB VDD VSS sg13g2_nand2_1
-.ends fixture
-
-* supply and references
+* supply, references and common mode
 VSUP VDD 0 {vdd}
 VRP RPS 0 1.0
 RRP RPS VREFP 10
 VRN RNS 0 0.2
 RRN RNS VREFN 10
 VCMS CMS 0 {vcm}
-RCM CMS CM 10
 
 * phases
-VP1 P1S 0 pulse(0 {vdd} 0.5n 100p 100p 11.4n 25n)
+* P1 and P2 overlap until 0.3 ns, so every summer plate starts on a driven node. A short first
+* cycle (CLK high from 4 to 11.5 ns) leaves the tail and the top plates as any earlier decision
+* would, and the decision is taken at the CLK rise at 24 ns.
+VP1 P1S 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0 1.8n 0 1.9n {vdd} 8.9n {vdd} 9n 0 18.15n 0 18.25n {vdd} 29.75n {vdd} 29.85n 0 43.25n 0 43.35n {vdd} 54.75n {vdd} 54.85n 0 68.25n 0 68.35n {vdd} 79.75n {vdd} 79.85n 0 93.25n 0 93.35n {vdd} 104.75n {vdd} 104.85n 0)
 RP1 P1S P1 50
-VP1B P1BS 0 pulse({vdd} 0 0.5n 100p 100p 11.4n 25n)
+VP1B P1BS 0 pwl(0 0 0.3n 0 0.4n {vdd} 1.8n {vdd} 1.9n 0 8.9n 0 9n {vdd} 18.15n {vdd} 18.25n 0 29.75n 0 29.85n {vdd} 43.25n {vdd} 43.35n 0 54.75n 0 54.85n {vdd} 68.25n {vdd} 68.35n 0 79.75n 0 79.85n {vdd} 93.25n {vdd} 93.35n 0 104.75n 0 104.85n {vdd})
 RP1B P1BS P1B 50
-VP2 P2S 0 pulse(0 {vdd} 13n 100p 100p 11.4n 25n)
+VP2 P2S 0 pwl(0 {vdd} 1.3n {vdd} 1.4n 0 9.9n 0 10n {vdd} 17.15n {vdd} 17.25n 0 30.75n 0 30.85n {vdd} 42.25n {vdd} 42.35n 0 55.75n 0 55.85n {vdd} 67.25n {vdd} 67.35n 0 80.75n 0 80.85n {vdd} 92.25n {vdd} 92.35n 0 105.75n 0 105.85n {vdd})
 RP2 P2S P2 50
-VP2B P2BS 0 pulse({vdd} 0 13n 100p 100p 11.4n 25n)
+VP2B P2BS 0 pwl(0 0 1.3n 0 1.4n {vdd} 9.9n {vdd} 10n 0 17.15n 0 17.25n {vdd} 30.75n {vdd} 30.85n 0 42.25n 0 42.35n {vdd} 55.75n {vdd} 55.85n 0 67.25n 0 67.35n {vdd} 80.75n {vdd} 80.85n 0 92.25n 0 92.35n {vdd} 105.75n {vdd} 105.85n 0)
 RP2B P2BS P2B 50
-VCKB CKBS 0 pulse({vdd} 0 6.25n 100p 100p 12.4n 25n)
+VCKB CKBS 0 pwl(0 {vdd} 4n {vdd} 4.1n 0 11.5n 0 11.6n {vdd} 24n {vdd} 24.1n 0 36.5n 0 36.6n {vdd} 49n {vdd} 49.1n 0 61.5n 0 61.6n {vdd} 74n {vdd} 74.1n 0 86.5n 0 86.6n {vdd} 99n {vdd} 99.1n 0)
 RCKB CKBS CKB 50
 
-XLAD VREFP VREFN R0 R1 R2 R3 R4 R5 R6 0 hulmod_ladder
+* u set by the search from 1 ns, y1 to y3 at vcm
+VUP UPS 0 pwl(0 {vcm} 1n {vcm} 1.1n {vcm-1.5*lsb})
+RUP UPS INP 100
+VUN UNS 0 pwl(0 {vcm} 1n {vcm} 1.1n {vcm+1.5*lsb})
+RUN UNS INN 100
+RY1P CMS Y1P 100
+RY1N CMS Y1N 100
+RY2P CMS Y2P 100
+RY2N CMS Y2N 100
+RY3P CMS Y3P 100
+RY3N CMS Y3N 100
 
-* slice 0, lowest threshold, u set by the search
-VUP UPS 0 {vcm-1.5*lsb}
-VUN UNS 0 {vcm+1.5*lsb}
-XLOW UPS UNS R6 R0 CM P1 P1B P2 P2B CKB Q QB VDD 0 fixture
+XF INP INN Y1P Y1N Y2P Y2N Y3P Y3N P1 P1B P2 P2B CKB VREFP VREFN
++ T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 VDD 0 hulmod_flash
+
+* dac unit gates on slice 0
+XLT LT T0 VDD 0 sg13g2_inv_1
+XLB LB TB0 VDD 0 sg13g2_inv_1
+
+* every slice lies above u, so every latch starts low
+.ic v(t0)=0 v(t1)=0 v(t2)=0 v(t3)=0 v(t4)=0 v(t5)=0 v(t6)=0
+.ic v(tb0)={vdd} v(tb1)={vdd} v(tb2)={vdd} v(tb3)={vdd} v(tb4)={vdd} v(tb5)={vdd} v(tb6)={vdd}
 
 .control
 set num_threads=1
-save v(vdd) v(q)
+save v(vdd) v(t0)
 let ideal = -3*0.171429
 let u = ideal
 let step = 64m
 let n = 0
 
-* the first cycle only clears the summer, cycle 2 decides
 while n < 10
   let vp = 0.6 + u/2
   let vn = 0.6 - u/2
-  alter vup = $&vp
-  alter vun = $&vn
-  tran 20p 40n
+  alter @vup[pwl] = [ 0 0.6 1n 0.6 1.1n $&vp ]
+  alter @vun[pwl] = [ 0 0.6 1n 0.6 1.1n $&vn ]
+  tran 10p 28.3n
   let half = v(vdd)[0]/2
   let qv = -1
-  meas tran qv find v(q) at=39n
+  meas tran qv find v(t0) at=28.2n
   if qv < -0.5
     echo "no q reading"
     quit 1
@@ -116,9 +79,11 @@ while n < 10
   let n = n + 1
 end
 
-* u is referred to the top plates by the summer gain, one third (57 mV against 171 mV per step)
-let offset = (u - ideal)*1000/3
+* the summer gain of one third refers u to the input pair gates
+let offset_u = (u - ideal)*1000
+let offset = offset_u/3
 echo "offset_mv = $&offset"
+echo "offset_u_mv = $&offset_u"
 .endc
 
 .end

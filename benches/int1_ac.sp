@@ -32,7 +32,7 @@ rlo lo 0 50
 * the next stage (int2 and the seven summers) samples y1 while nx is high and integrates otherwise
 .subckt loop vdd vcm vcmi vrefp vrefn inp inn hi lo p1 p1b p2 p2b nx nxb
 ibias vdd ibias 10u
-xo sn sp oa_p oa_n co hi lo hi lo ibias ib2 ib3 vdd 0 hulmod_ota1
+xo sn sp oa_p oa_n co hi lo hi lo ibias ib2 ib3 0 vcmi vdd 0 hulmod_ota1
 xsc inp inn sp sn y1p y1n cs vrefn vcmi vcm ibias
 + p1 hi hi hi p1b lo lo lo p1 hi hi hi p2 lo lo lo p2 lo lo lo lo hi hi lo vdd 0 hulmod_int1_sc
 
@@ -47,7 +47,7 @@ itc 0 cs dc 0 ac {ki}
 xdac hi hi hi lo lo lo lo lo lo lo hi hi hi hi p1 p2 p2 hi sp sn vrefp vrefn vcmi vdd 0 hulmod_dac
 
 * next stage
-xint2 y1p y1n y2p y2n vcmi vcm ib2 nx nxb nx nxb nxb nx vdd 0 hulmod_int2
+xint2 y1p y1n y2p y2n vcmi vcm ib2 nx nxb nx nxb nxb nx 0 vdd vdd 0 hulmod_int2
 xld3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xflash inp inn y1p y1n y2p y2n vcm vcm nx nxb nxb nx hi vrefp vrefn
 + t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdd 0 hulmod_flash
@@ -75,7 +75,7 @@ xint vdd vcm vcmi vrefp vrefn inp inn hi lo lo hi hi lo lo hi loop
 
 * open-loop dc gain, outputs held at a differential level {swing} by a servo that is open above a few hertz
 igb vdd gib 10u
-xg gn gp gop gon gco hi lo hi lo gib gib2 gib3 vdd 0 hulmod_ota1
+xg gn gp gop gon gco hi lo hi lo gib gib2 gib3 0 vcmi vdd 0 hulmod_ota1
 xgl2 gib2 gib2 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xgl3 gib3 gib3 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vgp gp gq dc 0 ac 0.5

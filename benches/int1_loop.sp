@@ -95,17 +95,17 @@ RTB6 tb6_src TB6 50
 
 * phase drivers, first integrator and dac
 XDRV PH1F PH1FD PH2F PH2FD PH1S PH2S CLK SEL0 SEL1 SEL2 SEL3 CHOP
-+ P1 P1B P1D P1DB P2 P2B P2DB P1S P1SB P2S P2SB CKB CH CHB CHM CHMB DP2 DCKB
++ P1 P1B P1D P1DB P2 P2B P2DB P1S P1SB P2S P2SB CKB CH CHB CHM CHMB DP2 DCKB CLR CLRB
 + TRK0 TRK1 TRK2 TRK3 TRKB0 TRKB1 TRKB2 TRKB3 TOP0 TOP1 TOP2 TOP3
 + REL0 REL1 REL2 REL3 RLB0 RLB1 RLB2 RLB3 VDD 0 hulmod_drivers
 XINT1 INP INN SUMP SUMN Y1P Y1N VREFN VCMI VCM IBIAS IB2 IB3
 + TRK0 TRK1 TRK2 TRK3 TRKB0 TRKB1 TRKB2 TRKB3 TOP0 TOP1 TOP2 TOP3
-+ REL0 REL1 REL2 REL3 RLB0 RLB1 RLB2 RLB3 CH CHB CHM CHMB P1S P1SB P2S P2SB VDD 0 hulmod_int1
++ REL0 REL1 REL2 REL3 RLB0 RLB1 RLB2 RLB3 CH CHB CHM CHMB P1S P1SB P2S P2SB CLR VDD 0 hulmod_int1
 XDAC T0 T1 T2 T3 T4 T5 T6 TB0 TB1 TB2 TB3 TB4 TB5 TB6 P1 P2 DP2 DCKB SUMP SUMN
 + VREFP VREFN VCMI VDD 0 hulmod_dac
 
 * next stage, int2 and the seven summers, with y3 held at VCM
-XINT2 Y1P Y1N Y2P Y2N VCMI VCM IB2 P1 P1B P1D P1DB P2 P2B VDD 0 hulmod_int2
+XINT2 Y1P Y1N Y2P Y2N VCMI VCM IB2 P1 P1B P1D P1DB P2 P2B CLR CLRB VDD 0 hulmod_int2
 XLD3 IB3 IB3 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XFLASH INP INN Y1P Y1N Y2P Y2N VCM VCM P1 P1B P2 P2B CKB VREFP VREFN
 + FT0 FT1 FT2 FT3 FT4 FT5 FT6 FTB0 FTB1 FTB2 FTB3 FTB4 FTB5 FTB6 VDD 0 hulmod_flash

@@ -111,7 +111,7 @@ xint inp inn sump sumn outp outn vrefn vcmi vcm ibias ib2 ib3
 + top0 top1 top2 top3
 + rel0 rel1 rel2 rel3
 + rlb0 rlb1 rlb2 rlb3
-+ chop chopb chop chopb p1s p1sb p2s p2sb vdd 0 hulmod_int1
++ chop chopb chop chopb p1s p1sb p2s p2sb 0 vdd 0 hulmod_int1
 
 * next stage held in its sampling state, its comparators in reset
 Vnext_hi next_hi_src 0 pwl(0 0 100n {vdd})
@@ -121,7 +121,7 @@ Vnext_refp next_refp_src 0 pwl(0 0 100n 1.0)
 Rnext_refp next_refp_src next_refp 10
 Vnext_refn next_refn_src 0 pwl(0 0 100n 0.2)
 Rnext_refn next_refn_src next_refn 10
-Xnext outp outn next_y2p next_y2n vcmi vcm ib2 next_hi next_lo next_hi next_lo next_lo next_hi vdd 0 hulmod_int2
+Xnext outp outn next_y2p next_y2n vcmi vcm ib2 next_hi next_lo next_hi next_lo next_lo next_hi 0 vdd vdd 0 hulmod_int2
 Xnext_flash vcm vcm outp outn next_y2p next_y2n vcm vcm next_hi next_lo next_lo next_hi next_hi next_refp next_refn
 + nt0 nt1 nt2 nt3 nt4 nt5 nt6 ntb0 ntb1 ntb2 ntb3 ntb4 ntb5 ntb6 vdd 0 hulmod_flash
 

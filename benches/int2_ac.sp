@@ -8,7 +8,7 @@ second integrator loop gain, differential and common mode
 * hulmod_ota2 and hulmod_int2_sc with the differential loop broken between them
 .subckt int2_loop OTAP OTAN OUTP OUTN INP INN VCMI VCM IBIAS P1 P1B P1D P1DB P2 P2B VDD VSS
 Xota SUMN SUMP OTAP OTAN P1 P1B P2 P2B VCM IBIAS VDD VSS hulmod_ota2
-Xsc INP INN SUMP SUMN OUTP OUTN VCMI VCM P1 P1B P1D P1DB P2 P2B VDD VSS hulmod_int2_sc
+Xsc INP INN SUMP SUMN OUTP OUTN VCMI VCM P1 P1B P1D P1DB P2 P2B VSS VDD VDD VSS hulmod_int2_sc
 
 * dc paths the switched network does not have, open above a few hertz
 Lsump SUMP VCMI 1e9
@@ -23,7 +23,7 @@ Lcmfb xota.cmfb IBIAS 1e9
 * next stage sampling y2: hulmod_int3 and the seven summers
 .subckt next_stage OUTP OUTN VCMI VCM VDD HIGH LOW VREFP VREFN INP INN
 Ibias VDD ib 10u
-Xint3 OUTP OUTN y3p y3n VCMI VCM ib HIGH LOW HIGH LOW LOW HIGH VDD 0 hulmod_int3
+Xint3 OUTP OUTN y3p y3n VCMI VCM ib HIGH LOW HIGH LOW LOW HIGH 0 VDD VDD 0 hulmod_int3
 Xflash INP INN VCM VCM OUTP OUTN y3p y3n HIGH LOW LOW HIGH HIGH VREFP VREFN
 + t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 VDD 0 hulmod_flash
 L3sp xint3.sump VCMI 1e9

@@ -42,7 +42,7 @@ Rinp inp_src inp 100
 Vinn inn_src 0 pulse(0.6 0.2 390n 0.1n 0.1n 1u 2u 1)
 Rinn inn_src inn 100
 
-Xdut inp inn outp outn vcmi vcm ibias p1 p1b p1d p1db p2 p2b vdd 0 hulmod_int2
+Xdut inp inn outp outn vcmi vcm ibias p1 p1b p1d p1db p2 p2b 0 vdd vdd 0 hulmod_int2
 
 * next stage held in its sampling state, its comparators in reset
 Vnext_hi next_hi_src 0 {vdd}
@@ -53,7 +53,7 @@ Rnext_refp next_refp_src next_refp 10
 Vnext_refn next_refn_src 0 0.2
 Rnext_refn next_refn_src next_refn 10
 Inext vdd next_ib 10u
-Xnext outp outn next_y3p next_y3n vcmi vcm next_ib next_hi next_lo next_hi next_lo next_lo next_hi vdd 0 hulmod_int3
+Xnext outp outn next_y3p next_y3n vcmi vcm next_ib next_hi next_lo next_hi next_lo next_lo next_hi 0 vdd vdd 0 hulmod_int3
 Xnext_flash vcm vcm vcm vcm outp outn next_y3p next_y3n next_hi next_lo next_lo next_hi next_hi next_refp next_refn
 + nt0 nt1 nt2 nt3 nt4 nt5 nt6 ntb0 ntb1 ntb2 ntb3 ntb4 ntb5 ntb6 vdd 0 hulmod_flash
 

@@ -8,7 +8,7 @@ third integrator loop gain, differential and common mode
 * hulmod_ota2 and hulmod_int3_sc with the differential loop broken between them
 .subckt int3_loop OTAP OTAN OUTP OUTN INP INN VCMI VCM IBIAS P1 P1B P1D P1DB P2 P2B VDD VSS
 Xota SUMN SUMP OTAP OTAN P1 P1B P2 P2B VCM IBIAS VDD VSS hulmod_ota2
-Xsc INP INN SUMP SUMN OUTP OUTN VCMI VCM P1 P1B P1D P1DB P2 P2B VDD VSS hulmod_int3_sc
+Xsc INP INN SUMP SUMN OUTP OUTN VCMI VCM P1 P1B P1D P1DB P2 P2B VSS VDD VDD VSS hulmod_int3_sc
 
 * dc paths the switched network does not have, open above a few hertz
 Lsump SUMP VCMI 1e9

@@ -43,7 +43,7 @@ Rinp inp_src inp 100
 Vinn inn_src 0 pulse(0.6 -0.2 390n 0.1n 0.1n 22.6n 2u 1)
 Rinn inn_src inn 100
 
-Xdut inp inn outp outn vcmi vcm ibias p1 p1b p1d p1db p2 p2b vdd 0 hulmod_int3
+Xdut inp inn outp outn vcmi vcm ibias p1 p1b p1d p1db p2 p2b 0 vdd vdd 0 hulmod_int3
 
 * next stage held in its sampling state, its comparators in reset
 Vnext_hi next_hi_src 0 {vdd}

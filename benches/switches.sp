@@ -216,23 +216,23 @@ Xcmfb_control_0p5 a_cmfb_control_0p5 vdd b_cmfb_control_0p5 0 sg13_lv_nmos w=1u 
 Va_cmfb_control_0p5 a_cmfb_control_0p5 0 {0.5 + dv}
 Vb_cmfb_control_0p5 b_cmfb_control_0p5 0 {0.5 - dv}
 
-* first amplifier choppers, input at the summing-node level and output at the folding level (0.30 to 0.37 V)
-Xchop_in_0p14 a_chop_in_0p14 vdd b_chop_in_0p14 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ XMCI1 of hulmod_ota1
+* first amplifier choppers, input at the summing-node level and output at the folding level (0.24 to 0.25 V at tt)
+Xchop_in_0p14 a_chop_in_0p14 vdd b_chop_in_0p14 0 sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ XMCI1 of hulmod_ota1
 Va_chop_in_0p14 a_chop_in_0p14 0 {0.14 + dv}
 Vb_chop_in_0p14 b_chop_in_0p14 0 {0.14 - dv}
-Xchop_in_0p2 a_chop_in_0p2 vdd b_chop_in_0p2 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ XMCI1 of hulmod_ota1
+Xchop_in_0p2 a_chop_in_0p2 vdd b_chop_in_0p2 0 sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ XMCI1 of hulmod_ota1
 Va_chop_in_0p2 a_chop_in_0p2 0 {0.2 + dv}
 Vb_chop_in_0p2 b_chop_in_0p2 0 {0.2 - dv}
-Xchop_out_0p35 a_chop_out_0p35 vdd b_chop_out_0p35 0 sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ XMCO1 of hulmod_ota1
-Va_chop_out_0p35 a_chop_out_0p35 0 {0.35 + dv}
-Vb_chop_out_0p35 b_chop_out_0p35 0 {0.35 - dv}
+Xchop_out_0p25 a_chop_out_0p25 vdd b_chop_out_0p25 0 sg13_lv_nmos w=6.5u l=0.13u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u $ XMCO1 of hulmod_ota1
+Va_chop_out_0p25 a_chop_out_0p25 0 {0.25 + dv}
+Vb_chop_out_0p25 b_chop_out_0p25 0 {0.25 - dv}
 
 .control
 set num_threads=1
 op
 
 * the mean of both source currents cancels junction leakage to the bulk
-foreach sw bank_input_0p45 bank_input_0p6 bank_input_0p75 bank_top_0p14 bank_top_0p2 bank_release_0p14 bank_release_0p2 bank_bottom_0p14 bank_bottom_0p2 dac_unit_p_1p0 dac_unit_p_0p2 dac_unit_n_0p2 dac_return_0p2 dac_rail_p_1p0 dac_rail_n_0p2 dac_top_vcmi_0p14 dac_top_vcmi_0p2 dac_top_sum_0p14 dac_top_sum_0p2 int2_input_0p4 int2_input_0p6 int2_input_0p8 int2_short_0p6 int2_top_0p2 int2_release_0p14 int2_release_0p2 int3_input_0p4 int3_input_0p6 int3_input_0p8 int3_short_0p6 int3_top_0p2 int3_release_0p14 int3_release_0p2 sum_u_0p4 sum_u_0p6 sum_u_0p8 sum_y1_0p4 sum_y1_0p6 sum_y1_0p8 sum_y2_0p4 sum_y2_0p6 sum_y2_0p8 sum_y3_0p4 sum_y3_0p6 sum_y3_0p8 sum_short_0p6 sum_short_y3_0p6 sum_reset_0p257 sum_reset_0p429 cmfb_gate_0p4 cmfb_gate_0p6 cmfb_gate_0p8 cmfb_control_0p4 cmfb_control_0p45 cmfb_control_0p5 chop_in_0p14 chop_in_0p2 chop_out_0p35
+foreach sw bank_input_0p45 bank_input_0p6 bank_input_0p75 bank_top_0p14 bank_top_0p2 bank_release_0p14 bank_release_0p2 bank_bottom_0p14 bank_bottom_0p2 dac_unit_p_1p0 dac_unit_p_0p2 dac_unit_n_0p2 dac_return_0p2 dac_rail_p_1p0 dac_rail_n_0p2 dac_top_vcmi_0p14 dac_top_vcmi_0p2 dac_top_sum_0p14 dac_top_sum_0p2 int2_input_0p4 int2_input_0p6 int2_input_0p8 int2_short_0p6 int2_top_0p2 int2_release_0p14 int2_release_0p2 int3_input_0p4 int3_input_0p6 int3_input_0p8 int3_short_0p6 int3_top_0p2 int3_release_0p14 int3_release_0p2 sum_u_0p4 sum_u_0p6 sum_u_0p8 sum_y1_0p4 sum_y1_0p6 sum_y1_0p8 sum_y2_0p4 sum_y2_0p6 sum_y2_0p8 sum_y3_0p4 sum_y3_0p6 sum_y3_0p8 sum_short_0p6 sum_short_y3_0p6 sum_reset_0p257 sum_reset_0p429 cmfb_gate_0p4 cmfb_gate_0p6 cmfb_gate_0p8 cmfb_control_0p4 cmfb_control_0p45 cmfb_control_0p5 chop_in_0p14 chop_in_0p2 chop_out_0p25
   let current = 0
   let current = 0.5 * (i(vb_{$sw}) - i(va_{$sw}))
   if current > 0

@@ -77,7 +77,7 @@ RSEL2 sel2_src SEL2 50
 RSEL3 sel3_src SEL3 50
 
 XDRV PH1F PH1FD PH2F PH2FD PH1S PH2S CLK SEL0 SEL1 SEL2 SEL3 CHOP
-+ P1 P1B P1D P1DB P2 P2B P2DB P1S P1SB P2S P2SB CKB CH CHB CHM CHMB DP2 DCKB
++ P1 P1B P1D P1DB P2 P2B P2DB P1S P1SB P2S P2SB CKB CH CHB CHM CHMB DP2 DCKB CLR CLRB
 + TRK0 TRK1 TRK2 TRK3 TRKB0 TRKB1 TRKB2 TRKB3 TOP0 TOP1 TOP2 TOP3
 + REL0 REL1 REL2 REL3 RLB0 RLB1 RLB2 RLB3 VDD 0 hulmod_drivers
 

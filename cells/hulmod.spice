@@ -3,16 +3,16 @@
 
 * phases and bank gating
 XDRV PH1F PH1FD PH2F PH2FD PH1S PH2S CLK SEL0 SEL1 SEL2 SEL3 CHOP
-+ P1 P1B P1D P1DB P2 P2B P2DB P1S P1SB P2S P2SB CKB CH CHB CHM CHMB DP2 DCKB
++ P1 P1B P1D P1DB P2 P2B P2DB P1S P1SB P2S P2SB CKB CH CHB CHM CHMB DP2 DCKB CLR CLRB
 + TRK0 TRK1 TRK2 TRK3 TRKB0 TRKB1 TRKB2 TRKB3 TOP0 TOP1 TOP2 TOP3
 + REL0 REL1 REL2 REL3 RLB0 RLB1 RLB2 RLB3 VDD VSS hulmod_drivers
 
 * loop filter
 XINT1 INP INN SUMP SUMN Y1P Y1N VREFN VCMI VCM IBIAS IB2 IB3
 + TRK0 TRK1 TRK2 TRK3 TRKB0 TRKB1 TRKB2 TRKB3 TOP0 TOP1 TOP2 TOP3
-+ REL0 REL1 REL2 REL3 RLB0 RLB1 RLB2 RLB3 CH CHB CHM CHMB P1S P1SB P2S P2SB VDD VSS hulmod_int1
-XINT2 Y1P Y1N Y2P Y2N VCMI VCM IB2 P1 P1B P1D P1DB P2 P2B VDD VSS hulmod_int2
-XINT3 Y2P Y2N Y3P Y3N VCMI VCM IB3 P1 P1B P1D P1DB P2 P2B VDD VSS hulmod_int3
++ REL0 REL1 REL2 REL3 RLB0 RLB1 RLB2 RLB3 CH CHB CHM CHMB P1S P1SB P2S P2SB CLR VDD VSS hulmod_int1
+XINT2 Y1P Y1N Y2P Y2N VCMI VCM IB2 P1 P1B P1D P1DB P2 P2B CLR CLRB VDD VSS hulmod_int2
+XINT3 Y2P Y2N Y3P Y3N VCMI VCM IB3 P1 P1B P1D P1DB P2 P2B CLR CLRB VDD VSS hulmod_int3
 XCY1P Y1P VSS cparasitic c=10f $ y1 runs to int2 and seven summers
 XCY1N Y1N VSS cparasitic c=10f
 XCY2P Y2P VSS cparasitic c=8f

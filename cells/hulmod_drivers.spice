@@ -1,5 +1,5 @@
 .subckt hulmod_drivers PH1F PH1FD PH2F PH2FD PH1S PH2S CLK SEL0 SEL1 SEL2 SEL3 CHOP
-+ P1 P1B P1D P1DB P2 P2B P2DB P1S P1SB P2S P2SB CKB CH CHB CHM CHMB DP2 DCKB
++ P1 P1B P1D P1DB P2 P2B P2DB P1S P1SB P2S P2SB CKB CH CHB CHM CHMB DP2 DCKB CLR CLRB
 + TRK0 TRK1 TRK2 TRK3 TRKB0 TRKB1 TRKB2 TRKB3 TOP0 TOP1 TOP2 TOP3
 + REL0 REL1 REL2 REL3 RLB0 RLB1 RLB2 RLB3 VDD VSS
 
@@ -11,9 +11,11 @@ XI1DT P1D P1DB VDD VSS sg13g2_inv_4
 XI2B P2B PH2F VDD VSS sg13g2_inv_8
 XI2T P2 P2B VDD VSS sg13g2_inv_8
 XI2DB P2DB PH2FD VDD VSS sg13g2_inv_8
-XI1SB P1SB PH1S VDD VSS sg13g2_inv_2
+* while no bank is selected (reset) P1S and P2S are both high, so OTA1's CMFB is held in its reset
+* state: outputs on VCM, VCTL on the IBIAS level, sense capacitors charged to their difference
+XI1SB P1SB PH1S IDLE VDD VSS sg13g2_nor2_2
 XI1ST P1S P1SB VDD VSS sg13g2_inv_2
-XI2SB P2SB PH2S VDD VSS sg13g2_inv_2
+XI2SB P2SB PH2S IDLE VDD VSS sg13g2_nor2_2
 XI2ST P2S P2SB VDD VSS sg13g2_inv_2
 XICB CKB CLK VDD VSS sg13g2_inv_8
 XCP1 P1 VSS cparasitic c=20f $ phase tree to int2, int3, flash and dac
@@ -50,6 +52,9 @@ XCHMB CHMB CHT CHD VDD VSS sg13g2_nand2_1
 * moving between VCMI and the summing nodes, which holds the summing nodes near VCMI
 XIDLE IDLE SELT0 SELT1 SELT2 SELT3 VDD VSS sg13g2_nor4_1
 XANY ANY IDLE VDD VSS sg13g2_inv_1
+* clear of the second and third integrators while no bank is selected
+XCLB CLRB IDLE VDD VSS sg13g2_inv_1
+XCLT CLR CLRB VDD VSS sg13g2_inv_1
 XDP2 DP2 P2B IDLE VDD VSS sg13g2_nor2_1
 XDCK DCKB CLK IDLE VDD VSS sg13g2_nor2_1
 

@@ -1,4 +1,4 @@
-.subckt hulmod_int2_sc INP INN SUMP SUMN OUTP OUTN VCMI VCM P1 P1B P1D P1DB P2 P2B VDD VSS
+.subckt hulmod_int2_sc INP INN SUMP SUMN OUTP OUTN VCMI VCM P1 P1B P1D P1DB P2 P2B CLR CLRB VDD VSS
 
 * input tracking
 Xtrack_np INP P1D BOTTOMP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ with the pmos, 0.1 % track at ss and -40 C
@@ -25,6 +25,13 @@ Xintegrate_p1 SUMP OUTP cap_cmim w=9.6u l=9.6u $ same unit as the sampling capac
 Xintegrate_p2 SUMP OUTP cap_cmim w=9.6u l=9.6u $ same unit as the sampling capacitor, so the ratio holds at every corner
 Xintegrate_n1 SUMN OUTN cap_cmim w=9.6u l=9.6u $ same unit as the sampling capacitor, so the ratio holds at every corner
 Xintegrate_n2 SUMN OUTN cap_cmim w=9.6u l=9.6u $ same unit as the sampling capacitor, so the ratio holds at every corner
+
+* clear while no bank is selected (reset): summing nodes on VCMI and the outputs shorted, so the
+* integrating capacitors start with no differential charge and the summing nodes at their level
+Xclear_p SUMP CLR VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes 0.2 V, strongly on, small on the summing node
+Xclear_n SUMN CLR VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as Xclear_p
+Xzero_n OUTP CLR OUTN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ outputs near 0.6 V, with the pmos
+Xzero_p OUTP CLRB OUTN VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pmos twice the nmos
 
 * wire loads
 Xwire_sump SUMP VSS cparasitic c=4f

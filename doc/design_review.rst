@@ -172,20 +172,39 @@ block at a time on the schematic outside the signoff configuration before it was
        97.7 kHz sine at -6 dBFS gave -66 dBc of third harmonic at the cold corner, because the
        gate's mid-rail resistance (6.7 kohm there) makes the tracking lag nonlinear.
      - serious
-     - @R1_FIX@
+     - Each bank side tracks through a 1 um NMOS whose gate is bootstrapped from a 152 fF
+       capacitor, charged to VDD while the gate is open, so the gate stays 0.90 to 0.92 of VDD
+       above the input at every input level. The capacitor recharges in every cycle of reset
+       too, so the first sample after reset has the full drive. tracking_distortion on the
+       schematic, four banks rotating through hulmod_drivers: worst of HD2 and HD3 -119.1 dBc
+       at tt, -110.0 at slow, -104.5 at cold, -121.9 at fast, and -116.3 dBc at ff, 1.08 V,
+       105 C (a scratch run of the same deck).
      - ``tracking_distortion`` row of the project's configuration (at most -88 dBc, every corner)
    * - R2
      - The folding sinks, the output sources and the cascode boosters of OTA1 sat outside the
        chopper, about 40 uV of flicker noise at the modulator input at tt against 8 uV of budget.
      - serious
-     - @R2_FIX@
-     - @R2_COVER@
+     - The output chopper of OTA1 moved from the pair drains to between the folding nodes and
+       the output cascodes, so the sinks are chopped with the pair; the booster outputs and the
+       PMOS sources have choppers of their own. The output and booster choppers run on the
+       overlapping phases CHM and CHMB and the source chopper is PMOS on the non-overlapping
+       CHOP and CHOPB, both low in the gap, so no chopper opens both paths of a current at
+       once. int1_noise on the schematic: the unchopped flicker (cascodes and chopper switches)
+       is 0.33 uV at the modulator input at tt, 0.41 uV at slow and 0.38 uV at cold.
+     - ``int1_flicker_residual`` row of the project's configuration (int1_noise, at most
+       8 uV at tt, slow and cold)
    * - R3
      - OTA1's white noise added 55 to 60 % to the kT/C noise, leaving about 72.2 dB at the slow
        corner against the 1 dB margin of the plan.
      - serious
-     - The banks grow to 400 fF (two 200 fF units each, DAC units scaled with them). @R3_FIX@
-     - @R3_COVER@
+     - The banks grow to 400 fF (two 200 fF units each, DAC units scaled with them). OTA1's pair was widened for a gm/id near 13 at 1.7 times the current (126 uA of tail at
+       tt), its input chopper switches widened from 2 um to 8 um, and 183 fF across its outputs
+       lowers the noise bandwidth. int1_noise on the schematic: OTA1 white noise 10.8 nV/rtHz
+       at tt and 13.6 nV/rtHz at slow, in-band thermal noise 40.6 uV at tt and 43.6 uV at slow,
+       and an SNDR estimate of 73.4 dB at slow with the quantization noise, the 1/f residual and
+       the distortion at their budgets (.noise estimates).
+     - int1_noise prints the thermal estimate and ``sndr_db`` at every corner; the sndr row
+       of the model bench, which is not built yet, judges it
    * - R4
      - The loop states were read 5.5 ns into PH1F, while y1 still recovers from the load of the
        next stage, and int3 was compared with a lossless integrator.
@@ -199,13 +218,22 @@ block at a time on the schematic outside the signoff configuration before it was
    * - R5
      - comp_tran's operating point came only from the transient fallback.
      - moderate
-     - @R5_FIX@
+     - comp_tran and comp_offset instantiate hulmod_flash itself (no copy of its switches) and
+       start from a defined state: P1 and P2 overlap for the first 0.3 ns so that every summer
+       plate starts on a driven node, the latches start from initial conditions, and a short
+       first cycle precedes the decision, so no operating point comes from the fallback.
      - ``comp_delay`` row
    * - R6
      - The comparator offset sigma of 8.48 mV at the gates (about 25 mV at u) left little
        margin, and the -3.7 mV error of the outer slice at fast was not explained.
      - moderate
-     - @R6_FIX@
+     - The regeneration devices were lengthened to 0.18 um with twice the area and the SR latch
+       moved behind two small inverters; the input pair stays 2 / 0.25 um because its gate
+       capacitance loads the summer that int2 and int3 drive. comp_offset on the schematic: sigma
+       7.14 mV at the gates over 30 samples at tt. The outer-slice error is now printed by
+       comp_tran at every corner (outer trip points 7.25 to 25.25 mV outside the ideal at u,
+       largest at cold, the centre within 0.25 mV); its mechanism is not yet shown and stays in
+       the pending list.
      - ``comp_offset`` row
    * - R7
      - In reset the DAC ran with no bank charge against it and lifted the first integrator's
@@ -240,6 +268,8 @@ block at a time on the schematic outside the signoff configuration before it was
      - The noiseless in-band error of the whole circuit at tt was 4 dB above the ideal loop on the
        same record.
      - serious
-     - @R10_FIX@
+     - None yet: the mechanism is not found, and the item stays in the pending list
+       (``loop_nonlinearity``). int1_loop prints the first integrator's packet dependence and
+       its dependence on the previous code, the first places to look.
      - ``int1_loop`` figures ``packet_dependence_pct`` and ``dac_memory_pct``; the transistor
        validation against the model is not built yet

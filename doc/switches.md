@@ -34,8 +34,8 @@ Every switch in the modulator is an sg13_lv device of minimum length (0.13 µm) 
 | sum_reset | hulmod_comp, XRP, XRN | N 2 | ladder tap, 0.257 to 0.429 V | PH2F |
 | cmfb_gate | hulmod_ota1, XMR1 to XMR8; hulmod_ota2, Xconnect_tpn to Xconnect_tnp, Xcharge_tpn to Xcharge_tnp | N 1, P 2 | outputs, 0.4 to 0.8 V, and VCM | PH1S and PH2S (OTA1), PH1F and PH2F (OTA2) |
 | cmfb_control | hulmod_ota1, XMR9 to XMR12; hulmod_ota2, Xconnect_bp, Xconnect_bn, Xcharge_bp, Xcharge_bn | N 1 | sink gate and IBIAS level, 0.33 to 0.51 V | as cmfb_gate |
-| chop_in | hulmod_ota1, XMCI1 to XMCI4 | N 2 | summing node, 0.14 to 0.2 V | CHOP or CHOPB |
-| chop_out | hulmod_ota1, XMCO1 to XMCO4 | N 6 | folding node, 0.30 to 0.37 V | CHOP or CHOPB |
+| chop_in | hulmod_ota1, XMCI1 to XMCI4 | N 8 | summing node, 0.14 to 0.2 V | CH or CHB |
+| chop_out | hulmod_ota1, XMCO1 to XMCO4 | N 6.5 | folding node, 0.24 to 0.25 V at tt | CHM or CHMB |
 
 The CMFB control level is the sink replica level. It was read from the integrator step benches at 0.33 V (ff, 105 °C), 0.40 to 0.42 V (typical), 0.41 to 0.44 V (ss, 105 °C) and 0.45 to 0.51 V (ss, -40 °C), the upper value in each pair being the second amplifier's.
 
@@ -100,9 +100,9 @@ The switches bench places a copy of each switch, with the sizes and junction are
 | cmfb_control | 0.4 | 8490 | 5420 | 2760 |
 | cmfb_control | 0.45 | 18500 | 8730 | 3670 |
 | cmfb_control | 0.5 | 61300 | 16500 | 5250 |
-| chop_in | 0.14 | 608 | 669 | 545 |
-| chop_in | 0.2 | 786 | 811 | 623 |
-| chop_out | 0.35 | 542 | 454 | 294 |
+| chop_in | 0.14 | 127 | 146 | 123 |
+| chop_in | 0.2 | 160 | 173 | 139 |
+| chop_out | 0.25 | 257 | 260 | 196 |
 
 The transmission gates are weakest near 0.6 V, where neither device has much overdrive at 1.08 V, and at -40 °C they are three to four times as resistive as at 105 °C on the same models. The NMOS switches at 0.14 to 0.2 V change by less than half across the settings. The unit PMOS of the DAC is practically off at VREFN at every setting.
 
@@ -143,8 +143,8 @@ Each time constant is the highest resistance of the switch among its voltages ti
 | cmfb_gate, OTA2 | refresh capacitor | 30 | 11.5 | 1.1 | 0.30 | 0.09 | 10.9 |
 | cmfb_control, OTA1 | refresh capacitor | 55 | 11.5 | 3.4 | 0.90 | 0.29 | 3.4 |
 | cmfb_control, OTA2 | refresh capacitor | 30 | 11.5 | 1.8 | 0.49 | 0.16 | 6.3 |
-| chop_in | input pair gates | 110 | 5.75 | 0.09 | 0.09 | 0.07 | 64 |
-| chop_out | folding node | 25 | 5.75 | 0.014 | 0.011 | 0.007 | 424 |
+| chop_in | input pair gates, scaled from 110 fF with the pair's gate area | 284 | 5.75 | 0.045 | 0.049 | 0.039 | 117 |
+| chop_out | cascode source, scaled from 25 fF with the devices on it | 40 | 5.75 | 0.010 | 0.010 | 0.008 | 553 |
 
 The transmission gates and the CMFB control side are slowest at ss and -40 °C. The NMOS at 0.14 to 0.2 V and the PMOS at VREFP are slightly slower at ss and 105 °C. The cmfb_control rows use the 0.5 V figure at every setting, which is pessimistic at 105 °C, where the level is 0.33 to 0.44 V.
 

@@ -6,7 +6,7 @@ The quantizer is a flash of seven comparator slices (hulmod_comp) on one rppd la
 
 The summer gain from each side's u node to its top plate is one third, with the gate and wiring capacitance included. The taps are 28.6 mV apart, so the differential threshold at the top plates is (k - 3) x 57 mV, which is (k - 3) x 0.1714 V at the quantizer input w. Tk is high when w exceeds that threshold, and T0 has the lowest threshold.
 
-The comparator is a StrongARM with a PMOS input pair and an NMOS-reset, followed by a NOR SR latch. The taps sit between 0.257 and 0.429 V, so the input pair has ample gate drive at 1.08 V and the top-plate reset is a single NMOS. The StrongARM evaluates while CLK is high (its tail and reset devices are driven from CKB), and its outputs return low while CLK is low, which leaves the SR latch holding the last decision through PH2F.
+The comparator is a StrongARM with a PMOS input pair and an NMOS reset, followed by two small inverters and a NAND SR latch. Each inverter has a stacked NMOS pair, which puts its threshold above the common-mode rise of the StrongARM outputs before they regenerate, so the latch is set only by the regenerated side. The taps sit between 0.257 and 0.429 V, so the input pair has ample gate drive at 1.08 V and the top-plate reset is a single NMOS. The StrongARM evaluates while CLK is high (its tail and reset devices are driven from CKB), and its outputs return low while CLK is low, the inverters then hold both latch inputs high, which leaves the SR latch holding the last decision through PH2F.
 
 The ladder is 28 identical rppd units (2 x 2 um) between VREFP and VREFN, about 89 to 97 uA over the corners (0.08 mW). Taps R0 to R6 are units 2 to 8 above VREFN, and each tap is decoupled by a 0.39 pF cap_cmim.
 
@@ -42,22 +42,24 @@ hulmod_flash has the port list of the architecture plan. Slice k takes TAPP = R(
 | input pair | PMOS 2 / 0.25 um | offset against gate capacitance in the summer |
 | tail | PMOS 6 / 0.13 um | decision time at ss, 1.08 V, -40 C |
 | top-plate reset | NMOS 2 / 0.13 um | settles the plate after the CLK fall at the cold corner |
+| regeneration pair | PMOS 3 / 0.18 um, NMOS 1.5 / 0.18 um | each nm of length mismatch at 0.13 um moved the threshold by 0.8 mV |
+| output inverters | NMOS 0.25 / 0.13 um stacked, PMOS 1 / 0.13 um | light on the StrongARM outputs |
 | u gates in the flash | NMOS 8 um, PMOS 16 um | 0.6 V at ss, 1.08 V, -40 C into seven slices |
 
-Every slice has 21 MOSFETs. The flash adds 24, so the quantizer has 171.
+Every slice has 27 MOSFETs. The flash adds 24, so the quantizer has 213.
 
 ## Measured figures
 
-All figures are schematic. decision_ns is the worse of the centre and both outer slices, rising Q and rising QB, at 5 mV of u overdrive (comp_tran). offset_mv is the nominal offset of slice 0 referred to the top plates (comp_offset), and its sigma is over 30 mismatch samples at tt.
+All figures are schematic, from single `signoff sim` runs of the named bench at the named corner. Both benches instantiate hulmod_flash itself, with its own summer switches, ladder and the other six slices, and drive u and the integrator outputs from 100 ohm per side. comp_tran first finds the trip point of slices 3, 0 and 6 by successive approximation (nine decisions, 0.25 mV of resolution at u), then steps u to 5 mV on either side of each trip point and gives the worse of rising Q and rising QB as decision_ns. Its trip points are printed at u against the ideal 0 and ±3 x 171.4 mV. comp_offset gives the trip point of slice 0 referred to the input pair gates (u over the summer gain of one third), and its sigma is over 30 mismatch samples at tt.
 
-| corner | decision_ns (comp_tran) | offset_mv, nominal (comp_offset) | offset sigma, mV (comp_offset) |
+| corner | decision_ns (comp_tran) | trip point of slices 0, 3, 6 against the ideal, mV at u (comp_tran) | offset sigma, mV at the gates (comp_offset) |
 |---|---|---|---|
-| tt | 0.63 | -1.6 | 8.5 |
-| slow | 1.14 | 0.2 | |
-| cold | 1.47 | -0.4 | |
-| fast | 0.38 | -3.7 | |
+| tt | 0.97 | -11.25, +0.25, +11.25 | 7.14 |
+| slow | 1.65 | -13.75, +0.25, +13.75 | |
+| cold | 1.88 | -25.25, -0.25, +25.25 | |
+| fast | 0.61 | -7.25, +0.25, +7.25 | |
 
-The offset search refers the u threshold to the top plates by the summer gain of one third. A staircase through the code-bin centres at tt gave codes 0 to 7 in order from the whole flash.
+Both benches start from a defined state: P1 and P2 overlap for the first 0.3 ns so that every summer plate starts on a driven node, the latches start from initial conditions, and a short first cycle leaves the tail and the top plates as any earlier decision would, so no operating point depends on ngspice's transient fallback. The decision is taken at the CLK rise of an ordinary 40 MHz cycle.
 
 ## Design failures
 
@@ -72,12 +74,18 @@ The offset search stopped at the cold corner because the SR latch output read -0
 The PMOS halves of the u and y1 summer gates were first drawn as one finger of 16 um and 12 um.
 The kit's sg13_lv models are fitted for widths of 10 um or less per finger, and a 16 um PMOS in one
 finger carries 13 % less current than the same width in two fingers, so those four devices are now
-two fingers each. comp_tran carries its own copy of the flash's summer switches, which follows
-the cell.
+two fingers each.
+
+The previous landing's slice had minimum-length regeneration devices (PMOS 2 / 0.13 um, NMOS
+1 / 0.13 um) and a NOR latch on the StrongARM outputs themselves. Its offset sigma was 8.48 mV at
+the gates (30 samples at tt, about 25 mV at u), and the comparator benches carried a copy of the
+flash's summer switches with lumped capacitors for the other slices; comp_tran's operating point
+came from ngspice's transient fallback. The input pair stayed at 2 / 0.25 um because a larger pair
+adds gate capacitance to the summer, which int2 and int3 must then drive at ss and -40 C; the
+regeneration devices were lengthened to 0.18 um and doubled in area, the latch moved behind the
+inverters, and the benches were rewritten on hulmod_flash. The decision time at cold rose from
+1.47 ns to 1.88 ns.
 
 ## Open points
 
-The outer slices carry a systematic threshold error. At the fast corner, comp_offset reads -3.7 mV at the top plates (11 mV at u) for slice 0, while the plates in comp_tran show only about 1.2 mV, which is the charge injected by the two reset switches at taps 171 mV apart. The rest is not yet explained. comp_tran always toggles the latch and comp_offset never does, so a decision-dependent memory through the input pair's gate charge, which the reset switch must remove in the 5.75 ns after the CLK fall, is the first suspect. The error is noise-shaped in the loop and far below the 57 mV step.
-
-The offset sigma of 8.5 mV leaves little margin. A larger input pair would need a larger summer unit to keep the gain at one third.
-
+The outer slices' trip points lie outside the ideal by the same amount on both sides (11.25 mV at u at tt, 25.25 mV at cold, 7.25 mV at fast), while the centre slice is within 0.25 mV: the error takes the sign of the slice's distance from the centre, as a lower summer gain than the one third the ladder is set for would, and it is not an offset. The previous comp_tran saw about 1.2 mV at the plates from the charge of the two reset switches at taps 171 mV apart, which is less than the error. The first suspect is the input pair's gate charge: the P and N plates are reset to taps 171 mV apart while the tail is off, and the decision is taken with both gates near the mid tap and the channel inverted, so the gate capacitance, which changes between the two states, adds a charge that follows the tap difference and its sign. This has not been tested. In the loop the error is a quantizer error, shaped with the quantization noise, and at the plates (8.4 mV at cold) it is far below the 57 mV step.

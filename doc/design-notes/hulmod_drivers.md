@@ -13,7 +13,8 @@ any switch sees them.
 | RELk | PH2F and SELk | bank top plate to the summing node |
 | RLBk | PH2FD and SELk | bank bottom plate to VREFN |
 | P1, P1B, P1D, P1DB, P2, P2B, P2DB | buffered PH1F, PH1FD, PH2F and PH2FD | int2, int3, flash, DAC |
-| P1S, P1SB, P2S, P2SB | buffered PH1S and PH2S | OTA1 common-mode refresh |
+| P1S, P1SB, P2S, P2SB | PH1S and PH2S, both high while no bank is selected | OTA1 common-mode refresh |
+| CLR, CLRB | high while no bank is selected, and its complement | clear of int2 and int3 |
 | CKB | inverted CLK | comparators and DAC rails |
 | CH, CHB | CHOP and its complement, never high together | OTA1 input chopper |
 | CHM, CHMB | CHOP and its complement, high together for two inverter delays at each change | OTA1 choppers in current paths |
@@ -40,3 +41,11 @@ DAC top plates still move between VCMI and the summing nodes in every cycle. Wit
 against it, a DAC packet would lift the summing nodes toward 0.6 V in reset, where the OTA1 input
 pair turns off at the cold corner, and the top plates that keep moving hold the summing nodes near
 VCMI instead.
+
+P1S and P2S are both high while IDLE is, so OTA1's CMFB sits in its reset state: each output on
+VCM, VCTL on the IBIAS level, and the sense capacitors charged to their difference. The refresh
+once per 100 ns frame alone could not follow the 100 ns supply ramp of the modulator bench: the
+OTA1 outputs rose to 1.0 to 1.1 V during the ramp, and the first integrator's summing nodes with
+them through the integrating capacitors, to 0.68 V at fast and 0.74 V at cold (modulator, vin = 0,
+schematic, before the change). After it the first integrator's summing nodes stayed below 0.41 V
+at fast. CLR and CLRB, the same state buffered, clear int2 and int3 (see hulmod_int2).

@@ -1,6 +1,6 @@
 # hulmod_int1
 
-hulmod_int1 is the first integrator. It is two leaf cells: hulmod_ota1, the amplifier core with the CMFB control node VCTL as a port, and hulmod_int1_sc, the switched-capacitor network. hulmod_int1_sc holds four input banks of 400 fF per side (two 200 fF cap_cmim units each, 11.5 um square), one 400 fF integrating capacitor per side (c1 = 1), the bank switches with their bootstrapped track switches, and the sense and refresh capacitors of OTA1's switched-capacitor CMFB with their switches. The split puts both feedback loops across the boundary between the two leaves: the differential loop at the OTA outputs and the common-mode loop at VCTL, where int1_ac places its break sources. hulmod_int1_sc is drawn (layout/hulmod_int1_sc.tcl) and every bench of the signoff configuration simulates its extracted netlist.
+hulmod_int1 is the first integrator. It is two leaf cells: hulmod_ota1, the amplifier core with the CMFB control node VCTL as a port, and hulmod_int1_sc, the switched-capacitor network. hulmod_int1_sc holds four input banks of 400 fF per side (two 200 fF cap_cmim units each, 11.5 um square), one 400 fF integrating capacitor per side (c1 = 1), the bank switches with their bootstrapped track switches, and the sense and refresh capacitors of OTA1's switched-capacitor CMFB with their switches. The split puts both feedback loops across the boundary between the two leaves: the differential loop at the OTA outputs and the common-mode loop at VCTL, where int1_ac places its break sources. hulmod_int1_sc is drawn (layout/hulmod_int1_sc.tcl) and checked in signoff/hulmod_int1.toml; the benches of the project's configuration simulate its schematic, because the whole modulator stopped with 'timestep too small' at fast with its extracted netlist (see the pending list).
 
 ## Operation
 
@@ -29,16 +29,16 @@ The int1_step bench starts the way the whole modulator does. VDD, the references
 
 | figure | tt | slow | cold | fast | limit |
 |---|---|---|---|---|---|
-| settle_ns (int1_step, schematic) | 21.9 | 24.1 | 25.3 | 17.8 | ≤ 40 at slow and cold |
-| step, V (int1_step, schematic) | 0.3995 | 0.3984 | 0.3994 | 0.3996 | |
-| cm_start_mv, output common mode before the step against VCM (int1_step, schematic) | 7.2 | -1.1 | -5.7 | 17.4 | |
-| cm_end_mv, output common mode at 899 ns against VCM (int1_step, schematic) | 20.2 | 7.9 | 3.1 | 35.6 | |
+| settle_ns (int1_step, schematic) | 20.4 | 31.6 | 17.0 | 16.5 | ≤ 40 at slow and cold |
+| step, V (int1_step, schematic) | 0.3994 | 0.3978 | 0.3993 | 0.3995 | |
+| cm_start_mv, output common mode before the step against VCM (int1_step, schematic) | 9.2 | 1.1 | -1.5 | 18.8 | |
+| cm_end_mv, output common mode at 899 ns against VCM (int1_step, schematic) | 22.4 | 9.6 | 6.3 | 37.9 | |
 
-The rise of 9 to 18 mV between the two is the bank's own common-mode packet, which the CMFB removes over the next refreshes. In the loop the DAC cancels most of it.
+These are single `signoff sim` runs of int1_step on the present OTA1 (the chopped sinks, sources and boosters, see hulmod_ota1). The previous OTA1 settled in 21.9, 24.1, 25.3 and 17.8 ns. The rise of 8 to 19 mV between the two is the bank's own common-mode packet, which the CMFB removes over the next refreshes. In the loop the DAC cancels most of it.
 
 ## Input sampler
 
-Each bank side tracks through one bootstrapped NMOS (XMkS1, 1 µm), whose gate is driven from a 152 fF boost capacitor (XCBkS) that is charged to VDD while the gate is open. While tracking, the capacitor sits between the input and the gate, so the gate is a fixed 0.90 to 0.92 of VDD above the input at every input level (0.97 to 1.19 V over the corners) and the on-resistance no longer follows the input. The devices are written flat in hulmod_int1_sc, eleven MOSFETs and the capacitor for each of the eight bank sides, with the gates TRKk and TRKBk from hulmod_drivers. The whole modulator then holds 657 MOSFETs.
+Each bank side tracks through one bootstrapped NMOS (XMkS1, 1 µm), whose gate is driven from a 152 fF boost capacitor (XCBkS) that is charged to VDD while the gate is open. While tracking, the capacitor sits between the input and the gate, so the gate is a fixed 0.90 to 0.92 of VDD above the input at every input level (0.97 to 1.19 V over the corners) and the on-resistance no longer follows the input. The devices are written flat in hulmod_int1_sc, eleven MOSFETs and the capacitor for each of the eight bank sides, with the gates TRKk and TRKBk from hulmod_drivers. The whole modulator now holds 533 sg13_lv MOSFETs besides its standard cells (a count over the cell netlists).
 
 | device | W (µm) | between | gate | function |
 |---|---|---|---|---|

@@ -21,6 +21,7 @@ Each ratio is built from identical instances, so it holds at every corner.
 | P1, P1B | input | PH1F and its complement |
 | P1D, P1DB | input | PH1FD and its complement |
 | P2, P2B | input | PH2F and its complement |
+| CLR, CLRB | input | clear while no bank is selected, and its complement |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Operation
@@ -42,6 +43,14 @@ int3 then sat between 0.42 and 0.59 V through reset and were still between 0.26 
 open-loop gain falls by 6 dB at an input common mode of 0.6 V. A transmission gate per plate to VCM
 (twice the width of the old short, because the two capacitors are no longer in series) costs four
 MOSFETs per cell. int2_settling at the cold corner moved from 7.8 to 8.5 ns (int2_step, schematic).
+
+That holds the summing nodes in steady running, but not while the supply ramps. With the outputs
+of OTA2 pulled up before its CMFB has settled, the summing nodes of int2 and int3 reached 0.62 and
+0.63 V at the cold corner in the last cycle of the 100 ns supply ramp, and int3 still read 0.53 V
+in the next cycle at tt, slow and fast (modulator, vin = 0, schematic). While no bank is selected
+(reset), CLR now holds both summing nodes on VCMI through an NMOS each and shorts the two outputs
+through a transmission gate, so the integrating capacitors start from no differential charge with
+the summing nodes at their level. The benches of the single integrators tie CLR low.
 
 ## Testbenches
 

@@ -6,7 +6,7 @@ The quantizer is a flash of seven comparator slices (hulmod_comp) on one rppd la
 
 The summer gain from each side's u node to its top plate is one third, with the gate and wiring capacitance included. The taps are 28.6 mV apart, so the differential threshold at the top plates is (k - 3) x 57 mV, which is (k - 3) x 0.1714 V at the quantizer input w. Tk is high when w exceeds that threshold, and T0 has the lowest threshold.
 
-The comparator is a StrongARM with a PMOS input pair and an NMOS reset, followed by two small inverters and a NAND SR latch. Each inverter has a stacked NMOS pair, which puts its threshold above the common-mode rise of the StrongARM outputs before they regenerate, so the latch is set only by the regenerated side. The taps sit between 0.257 and 0.429 V, so the input pair has ample gate drive at 1.08 V and the top-plate reset is a single NMOS. The StrongARM evaluates while CLK is high (its tail and reset devices are driven from CKB), and its outputs return low while CLK is low, the inverters then hold both latch inputs high, which leaves the SR latch holding the last decision through PH2F.
+The comparator is a StrongARM with a PMOS input pair and an NMOS reset, followed by a NOR SR latch. The taps sit between 0.257 and 0.429 V, so the input pair has ample gate drive at 1.08 V and the top-plate reset is a single NMOS. The StrongARM evaluates while CLK is high (its tail and reset devices are driven from CKB), and its outputs return low while CLK is low, which leaves the SR latch holding the last decision through PH2F.
 
 The ladder is 28 identical rppd units (2 x 2 um) between VREFP and VREFN, about 89 to 97 uA over the corners (0.08 mW). Taps R0 to R6 are units 2 to 8 above VREFN, and each tap is decoupled by a 0.39 pF cap_cmim.
 
@@ -42,11 +42,9 @@ hulmod_flash has the port list of the architecture plan. Slice k takes TAPP = R(
 | input pair | PMOS 2 / 0.25 um | offset against gate capacitance in the summer |
 | tail | PMOS 6 / 0.13 um | decision time at ss, 1.08 V, -40 C |
 | top-plate reset | NMOS 2 / 0.13 um | settles the plate after the CLK fall at the cold corner |
-| regeneration pair | PMOS 3 / 0.18 um, NMOS 1.5 / 0.18 um | each nm of length mismatch at 0.13 um moved the threshold by 0.8 mV |
-| output inverters | NMOS 0.25 / 0.13 um stacked, PMOS 1 / 0.13 um | light on the StrongARM outputs |
 | u gates in the flash | NMOS 8 um, PMOS 16 um | 0.6 V at ss, 1.08 V, -40 C into seven slices |
 
-Every slice has 27 MOSFETs. The flash adds 24, so the quantizer has 213.
+Every slice has 21 MOSFETs. The flash adds 24, so the quantizer has 171.
 
 ## Measured figures
 
@@ -76,15 +74,18 @@ The kit's sg13_lv models are fitted for widths of 10 um or less per finger, and 
 finger carries 13 % less current than the same width in two fingers, so those four devices are now
 two fingers each.
 
-The previous landing's slice had minimum-length regeneration devices (PMOS 2 / 0.13 um, NMOS
-1 / 0.13 um) and a NOR latch on the StrongARM outputs themselves. Its offset sigma was 8.48 mV at
-the gates (30 samples at tt, about 25 mV at u), and the comparator benches carried a copy of the
-flash's summer switches with lumped capacitors for the other slices; comp_tran's operating point
-came from ngspice's transient fallback. The input pair stayed at 2 / 0.25 um because a larger pair
-adds gate capacitance to the summer, which int2 and int3 must then drive at ss and -40 C; the
-regeneration devices were lengthened to 0.18 um and doubled in area, the latch moved behind the
-inverters, and the benches were rewritten on hulmod_flash. The decision time at cold rose from
-1.47 ns to 1.88 ns.
+Before the benches were rewritten on hulmod_flash, comp_tran's operating point came from ngspice's
+transient fallback, and both comparator benches carried a copy of the flash's summer switches with
+lumped capacitors for the other slices.
+
+A slice with the regeneration devices lengthened to 0.18 um at twice the area and the SR latch
+moved behind two small inverters (a stacked NMOS pair in each, for a threshold above the
+common-mode rise of the StrongARM outputs) gave an offset sigma of 7.14 mV at the gates (30 samples
+at tt) against 8.48 mV, and decided in 0.97 ns at tt and 1.88 ns at cold. In the whole modulator at
+tt (vin = 0, schematic) it stopped with 'timestep too small' at 3.457 us, 7.2 ns into a cycle, where
+the centre slice's output rose to 1.249 V in its decision. A NAND latch whose two inputs fall
+together in a slow decision is driven into its forbidden state. The slice was set aside and the
+NOR latch kept; the offset row is met with it.
 
 ## Open points
 

@@ -19,6 +19,7 @@ Each bank tracks the input through a bootstrapped NMOS gate (see Input sampler) 
 | RLBk | input | bottom plate of bank k on VREFN |
 | CHOP, CHOPB | input | amplifier chopper |
 | P1S, P1SB, P2S, P2SB | input | CMFB connect and precharge |
+| CLR | input | summing nodes on VCMI while no bank is selected (hulmod_int1 only, to hulmod_ota1) |
 | VDD, VSS | supply | |
 
 hulmod_int1 also passes CHM and CHMB (the overlapping chopper phases) to hulmod_ota1.

@@ -1,6 +1,6 @@
 # hulmod_ota1
 
-hulmod_ota1 is the first integrator's amplifier core. It is a fully differential folded cascode with a PMOS input pair, NMOS folding sinks, gain-boosted NMOS output cascodes and cascoded PMOS output sources, and the sense and refresh capacitors of its switched-capacitor CMFB sit in hulmod_int1_sc, so the control node VCTL is a port. Four choppers move at fs/2 with CHOP: one ahead of the pair gates, one between the folding nodes and the output cascodes, one on the booster outputs and one between the PMOS sources and their cascodes. The pair, the sinks, the boosters and the sources therefore all sit inside the chopping, and only the cascodes, the chopper switches and the bias (whose noise is common mode) stay outside. The cell contains 52 MOSFETs and one 183 fF capacitor across the outputs.
+hulmod_ota1 is the first integrator's amplifier core. It is a fully differential folded cascode with a PMOS input pair, NMOS folding sinks, gain-boosted NMOS output cascodes and cascoded PMOS output sources, and the sense and refresh capacitors of its switched-capacitor CMFB sit in hulmod_int1_sc, so the control node VCTL is a port. Four choppers move at fs/2 with CHOP: one ahead of the pair gates, one between the folding nodes and the output cascodes, one on the booster outputs and one between the PMOS sources and their cascodes. The pair, the sinks, the boosters and the sources therefore all sit inside the chopping, and only the cascodes, the chopper switches and the bias (whose noise is common mode) stay outside. The cell contains 54 MOSFETs and one 183 fF capacitor across the outputs.
 
 ## Operation
 
@@ -13,6 +13,8 @@ The sg13_lv NMOS reaches an intrinsic gain of only about 20 at the drain-source 
 The 10 µA IBIAS input flows into a copy of about a tenth of a sink (MB1), cascoded by MB2. MB2's gate comes from a narrow diode, so IBR sits about one saturation voltage plus 60 to 90 mV above ground and tracks the sink's saturation voltage over temperature. The boosters hold the folding nodes on IBR, so the sinks and MB1 see the same drain voltage and the IBIAS pin voltage is the gate level at which the sinks carry their nominal current; the switched-capacitor CMFB in hulmod_int1_sc refers VCTL to it. A 0.15/10 µm NMOS (MRL) from VCTL to IBIAS with its gate on the cascode bias gives VCTL a DC level against gate leakage.
 
 The 183 fF capacitor across the outputs lowers the closed-loop noise bandwidth of the integrating phase, so less of the white noise is sampled (int1_noise prints the noise bandwidth), while the 40 ns settling row still holds at slow and cold.
+
+While no bank is selected (reset), CLR holds both summing nodes on VCMI through a 1 µm NMOS each (MZ1, MZ2). During the 100 ns supply ramp of the modulator bench the outputs rise before the CMFB takes hold, and the integrating capacitors would carry the summing nodes up with them.
 
 Every device is drawn with at most 10 µm per finger.
 
@@ -27,6 +29,8 @@ Every device is drawn with at most 10 µm per finger.
 | CHM, CHMB | input | overlapping chopper phases (output and booster choppers) |
 | IBIAS | input | 10 µA into the cell |
 | IB2, IB3 | output | 10 µA each out of the cell |
+| CLR | input | summing nodes on VCMI while no bank is selected |
+| VCMI | reference | 0.2 V, the level of the clear |
 | VDD, VSS | supply | |
 
 ## Measured figures

@@ -227,13 +227,12 @@ block at a time on the schematic outside the signoff configuration before it was
      - The comparator offset sigma of 8.48 mV at the gates (about 25 mV at u) left little
        margin, and the -3.7 mV error of the outer slice at fast was not explained.
      - moderate
-     - The regeneration devices were lengthened to 0.18 um with twice the area and the SR latch
-       moved behind two small inverters; the input pair stays 2 / 0.25 um because its gate
-       capacitance loads the summer that int2 and int3 drive. comp_offset on the schematic: sigma
-       7.14 mV at the gates over 30 samples at tt. The outer-slice error is now printed by
-       comp_tran at every corner (outer trip points 7.25 to 25.25 mV outside the ideal at u,
-       largest at cold, the centre within 0.25 mV); its mechanism is not yet shown and stays in
-       the pending list.
+     - Not repaired. A slice with its regeneration devices lengthened to 0.18 um and its latch
+       behind two inverters reached 7.14 mV of sigma, but stopped the whole modulator at tt with
+       'timestep too small' in a centre-slice decision and was set aside. On hulmod_flash itself
+       the kept slice reads 7.81 mV (comp_offset, 30 samples at tt, schematic), and the outer
+       trip points lie 26.75 mV outside the ideal at u at cold (comp_tran) with the centre within
+       3.25 mV; both stay in the pending list.
      - ``comp_offset`` row
    * - R7
      - In reset the DAC ran with no bank charge against it and lifted the first integrator's
@@ -246,6 +245,10 @@ block at a time on the schematic outside the signoff configuration before it was
        between VCMI and the summing nodes, which holds the summing nodes near VCMI. The bottom
        plates of int2 and int3 return to VCM in PH2F. ``startup_cm_mv`` is read just before the
        PH1F fall of cycle 33 and the edge dip is printed apart as ``edge_cm_mv``.
+       While no bank is selected, OTA1's CMFB is also held in its reset state (P1S and P2S both
+       high), OTA1's summing nodes are held on VCMI, and int2 and int3 are cleared (summing nodes
+       on VCMI, outputs shorted): without that the 100 ns supply ramp took the summing nodes to
+       0.62 to 0.74 V at cold (modulator, vin = 0, schematic) before the CMFB had taken hold.
      - ``summing_cm_high``, ``summing_cm_low`` and ``startup_swing`` rows (modulator bench,
        cycles 4 to 32, every corner and input)
    * - R8

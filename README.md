@@ -31,37 +31,38 @@ feed-forward. Its noise transfer function at the master rate is
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hulmod.toml` (the last step of `make test`),
-on the schematic netlists, with estimated wire loads (the drawn leaf hulmod_int1_sc is checked in
-signoff/hulmod_int1.toml and not yet simulated extracted here), at the corners tt (1.2 V, 27 C), slow (ss,
-1.08 V, 105 C), cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C). "Where" names the corner
-and input of the worst figure. The rows after the specification's own are the project's: the loop
-equations, the summing-node common mode and output swing in start-up, the first integrator's
-in-loop fractions and the sampler's distortion. signoff reports every figure as "on the schematic"
-because the OTA core of the first integrator is not drawn yet. Rows that show no figure belong to
-parts not built yet, and they and every row not met are listed in signoff/pending.
+Every figure below comes from `signoff run signoff/hulmod.toml` (the last step of `make test`) in
+the clean-clone run of `bash .ci/run` named under the table, on the schematic netlists with
+estimated wire loads, at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 105 C), cold (ss, 1.08 V,
+-40 C) and fast (ff, 1.32 V, -40 C). The drawn leaf hulmod_int1_sc is checked in
+signoff/hulmod_int1.toml (DRC, LVS and its capacitor-ratio row on the extracted layout) and is not
+simulated extracted here. "Where" names the corner and input of the worst figure. The rows after
+the specification's own are the project's: the loop equations, the summing-node common mode and
+output swing in start-up, the first integrator's in-loop fractions, the sampler's distortion and the
+first amplifier's unchopped flicker noise. Rows that show no figure belong to parts not built yet or read a run that gave none,
+and they and every row not met are listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| first-integrator OTA DC gain | at least 60 | 64.921 | dB | slow | 64.921 | 69.947 | met on the schematic |
-| first-integrator differential loop phase margin, integrating, loaded by its next stage | at least 55 | 86.757 | deg | fast | 86.757 | 100.29 | met on the schematic |
-| first-integrator CMFB loop phase margin, switched capacitors held in one phase | at least 55 | 87.292 | deg | fast | 87.292 | 95.847 | met on the schematic |
-| first-integrator lowest differential and CMFB loop phase margin in the real PH1F and PH2F switch states | at least 55 | 71.244 | deg | cold | 71.244 | 83.1 | met on the schematic |
-| first integrator to 0.05% of its own final value after a 0.4 V step | at most 40 | 25.296 | ns | cold | 24.089 | 25.296 | met on the schematic |
-| second-integrator differential loop phase margin | at least 55 | 86.66 | deg | fast | 86.66 | 99.92 | met on the schematic |
-| second-integrator CMFB loop phase margin | at least 55 | 91.044 | deg | tt | 91.044 | 91.549 | met on the schematic |
-| third-integrator differential loop phase margin | at least 55 | 82.367 | deg | fast | 82.367 | 91.1 | met on the schematic |
-| third-integrator CMFB loop phase margin | at least 55 | 91.162 | deg | tt | 91.162 | 92.114 | met on the schematic |
-| second-integrator lowest differential and CMFB loop phase margin in the real PH1F and PH2F switch states | at least 55 | 82.233 | deg | fast | 82.233 | 84.774 | met on the schematic |
-| third-integrator lowest differential and CMFB loop phase margin in the real PH1F and PH2F switch states | at least 55 | 79.284 | deg | fast | 79.284 | 81.924 | met on the schematic |
-| second integrator to 0.5% of its own final value after a 0.4 V step | at most 10 | 7.7707 | ns | slow | 4.5388 | 7.7707 | met on the schematic |
-| third integrator to 0.5% of its own final value after a 0.4 V step | at most 10 | 6.1476 | ns | cold | 2.9148 | 6.1476 | met on the schematic |
-| comparator decision at 5 mV overdrive | at most 2 | 1.4725 | ns | cold | 0.38274 | 1.4725 | met on the schematic |
-| comparator offset sigma before any trim | at most 10 | 8.4803 | mV | tt, sigma of 30 samples | 8.4803 | 8.4803 | met on the schematic |
-| mean code over 128 master cycles after 32 start-up cycles, against the ideal, at -0.5, 0 and +0.5 of full scale | at most 1 | 0.11161 | % FSR | tt vin=0.3 | 0 | 0.11161 | met on the schematic |
-| mean code over 128 master cycles after 32 start-up cycles, against the ideal, at -0.5, 0 and +0.5 of full scale | at most 1 | 0.11161 | % FSR | tt vin=0.3 | 0 | 0.11161 | met on the schematic |
-| worst integrator output common-mode error at the end of the 32 start-up cycles after the supply ramp | at most 50 | 37.255 | mV | cold vin=0.3 | 17.722 | 37.255 | met on the schematic |
-| power from every supply and reference, on transistors | at most 2.6 | 0.90941 | mW | tt vin=0.0 | 0.90918 | 0.90941 | met on the schematic |
+| first-integrator OTA DC gain | at least 60 | 62.47 | dB | slow | 62.47 | 69.818 | met on the schematic |
+| first-integrator differential loop phase margin, integrating, loaded by its next stage | at least 55 | 84.86 | deg | fast | 84.86 | 90.594 | met on the schematic |
+| first-integrator CMFB loop phase margin, switched capacitors held in one phase | at least 55 | 87.751 | deg | fast | 87.751 | 94.766 | met on the schematic |
+| first-integrator lowest differential and CMFB loop phase margin in the real PH1F and PH2F switch states | at least 55 | 77.906 | deg | fast | 77.906 | 85.534 | met on the schematic |
+| first integrator to 0.05% of its own final value after a 0.4 V step | at most 40 | 31.654 | ns | slow | 17.102 | 31.654 | met on the schematic |
+| second-integrator differential loop phase margin | at least 55 | 89.652 | deg | fast | 89.652 | 119.46 | met on the schematic |
+| second-integrator CMFB loop phase margin | at least 55 | 91.326 | deg | fast | 91.326 | 113.18 | met on the schematic |
+| third-integrator differential loop phase margin | at least 55 | 85.335 | deg | fast | 85.335 | 99.386 | met on the schematic |
+| third-integrator CMFB loop phase margin | at least 55 | 92.526 | deg | fast | 92.526 | 108.23 | met on the schematic |
+| second-integrator lowest differential and CMFB loop phase margin in the real PH1F and PH2F switch states | at least 55 | 84.237 | deg | fast | 84.237 | 95.468 | met on the schematic |
+| third-integrator lowest differential and CMFB loop phase margin in the real PH1F and PH2F switch states | at least 55 | 80.148 | deg | fast | 80.148 | 90.977 | met on the schematic |
+| second integrator to 0.5% of its own final value after a 0.4 V step | at most 10 | 9.8568 | ns | cold | 5.4458 | 9.8568 | met on the schematic |
+| third integrator to 0.5% of its own final value after a 0.4 V step | at most 10 | 6.9561 | ns | cold | 3.283 | 6.9561 | met on the schematic |
+| comparator decision at 5 mV overdrive | at most 2 | 1.8077 | ns | cold | 0.408 | 1.8077 | met on the schematic |
+| comparator offset sigma before any trim | at most 10 | 7.8097 | mV | tt, sigma of 30 samples | 7.8097 | 7.8097 | met on the schematic |
+| mean code over 128 master cycles after 32 start-up cycles, against the ideal, at -0.5, 0 and +0.5 of full scale | at most 1 | 0 | % FSR | tt vin=-0.3 | 0 | 0 | met on the schematic |
+| mean code over 128 master cycles after 32 start-up cycles, against the ideal, at -0.5, 0 and +0.5 of full scale | at most 1 |  | % FSR |  |  |  | not measured |
+| worst integrator output common-mode error at the end of the 32 start-up cycles after the supply ramp | at most 50 |  | mV |  |  |  | not measured |
+| power from every supply and reference, on transistors | at most 2.6 | 1.0395 | mW | tt vin=0.0 | 1.0393 | 1.0395 | met on the schematic |
 | model mean code against the transistors' at the same DC input | at most 1 |  | % FSR |  |  |  | not measured |
 | model SNDR in 300 kHz at -6 dBFS, nominal DAC matching, noise from .noise estimates | at least 72 |  | dB |  |  |  | not measured |
 | model SNDR in 300 kHz at -2 dBFS | at least 76 |  | dB |  |  |  | not measured (stretch) |
@@ -73,24 +74,31 @@ parts not built yet, and they and every row not met are listed in signoff/pendin
 | hold slack at the slow Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | setup slack at the fast Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | hold slack at the fast Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst integrator's rms step error against the loop equations, each step predicted from the recorded previous state and code | at most 10 | 8.348 | % | cold vin=0.3 | 1.517 | 8.348 | met on the schematic |
+| worst integrator's rms step error against the loop equations, each step predicted from the recorded previous state and code | at most 10 |  | % |  |  |  | not measured |
+| highest summing-node common mode of any integrator over cycles 4 to 32, against the top of the OTA input range (open-loop gain within 3 dB of its value at VCMI at the cold corner) | at most 0.55 |  | V |  |  |  | not measured |
+| lowest summing-node common mode of any integrator over cycles 4 to 32, against the bottom of the OTA input range and the switch junctions | at least -0.1 |  | V |  |  |  | not measured |
+| largest differential integrator output over cycles 4 to 32, against the swing of 0.2 V per side | at most 0.4 |  | V |  |  |  | not measured |
+| spread of the first integrator's delivered bank and DAC fractions over the four cycles of a frame | at most 0.1 | 0.8083 | % | cold | 0.2228 | 0.8083 | missed on the schematic |
+| worse of HD2 and HD3 of the first-integrator banks sampling a 95 kHz, -6 dBFS sine from 100 ohm per side, four banks rotating | at most -88 | -104.47 | dBc | cold | -121.92 | -104.47 | met on the schematic |
+| OTA1 flicker that the choppers do not modulate, 1 kHz to 300 kHz, at the modulator input (.noise estimate) | at most 8 | 0.414 | uV | slow | 0.33 | 0.414 | met on the schematic |
+
+The table is the spec group of the clean-clone run of `bash .ci/run` on commit 97dbd94 (empty HOME,
+../shared beside it, eight cores). That run was not green: its whole-modulator run at cold with
+vin = 0.3 stopped with 'timestep too small' at 3.308 us, so the rows that read it show no figure
+(they are listed in signoff/pending with the reason); the other eleven whole-modulator runs met
+every row they feed.
 
 ![Integrator outputs and output code of the whole modulator at tt with vin = 0.3 V](doc/plots/modulator_tt.png)
 
-The plot shows the first 160 master cycles of the whole-modulator run at tt with vin = 0.3 V
-(schematic, from the signoff run above, drawn by `make plots` with scripts/plot_modulator.py).
-The grey band is the supply ramp, the 8 cycles of reset and the rest of the 32 start-up cycles.
-The mean code over cycles 33 to 160 is 5.258 against the ideal 5.250.
+The plot shows the 160 master cycles of the whole-modulator run at tt with vin = 0.3 V of the same
+clean-clone run (schematic, drawn with scripts/plot_modulator.py, as `make plots` does). The grey
+band is the supply ramp, the 8 cycles of reset and the rest of the 32 start-up cycles. The mean
+code over cycles 33 to 160 is 5.250, the ideal.
 
-The table and the plot above are from the signoff run of the previous landing and do not yet
-reflect the repaired circuit. The clean-clone run of `bash .ci/run` on this change (commit 5430333,
-empty HOME, eight cores shared with design simulations) did not pass: signoff/hulmod_int1.toml
-ended SIGNOFF PASS, and signoff/hulmod.toml ended SIGNOFF FAIL after 4340 s in its spec group.
-One whole-modulator run (one corner, one input, 4 us) now has 657 MOSFETs. At slow the three runs
-took 1139 to 1159 s of ngspice analysis time on one thread with the extracted leaf, against the
-480 s of the budget. The runs at tt and cold were stopped at the bench's 20-minute limit, and two
-runs at fast stopped with 'timestep too small'. The run limit has since been raised to 60 minutes
-and the leaf is simulated as its schematic again, which has not yet been through CI.
+One whole-modulator run (one corner, one input, 4 us) holds 533 sg13_lv MOSFETs besides the
+standard cells. In that run the twelve took 1011 to 1361 s of ngspice analysis time each on one
+thread, eight at a time, against the 480 s of the budget, and the whole of `bash .ci/run` took
+4772 s.
 
 ## Blocks
 
@@ -99,7 +107,7 @@ and the leaf is simulated as its schematic again, which has not yet been through
 | hulmod | top level, the blocks below and the sequencer through d_cosim |
 | hulmod_int1 | hulmod_ota1 and hulmod_int1_sc |
 | hulmod_int1_sc | four input banks with bootstrapped track switches, integrating capacitors, switches, the capacitors and switches of OTA1's common-mode feedback (drawn) |
-| hulmod_ota1 | folded cascode with PMOS input, chopped at fs/2, bias for the whole modulator |
+| hulmod_ota1 | folded cascode with PMOS input, pair, sinks, sources and boosters chopped at fs/2, bias for the whole modulator |
 | hulmod_int2, hulmod_int3 | hulmod_ota2 and hulmod_int2_sc or hulmod_int3_sc |
 | hulmod_int2_sc, hulmod_int3_sc | sampling and integrating capacitors with their switches |
 | hulmod_ota2 | smaller folded cascode with SC common-mode feedback |
@@ -149,7 +157,7 @@ Run the tests (the command that CI runs):
 library for d_cosim, draws the layout (`make layout`, Magic in batch from the scripts in layout/),
 and runs `signoff run` on signoff/hulmod_int1.toml (the drawn first-integrator leaf: DRC, LVS,
 extraction and its capacitor-ratio row) and on signoff/hulmod.toml (every row of the
-specification, with the drawn leaf simulated extracted). `make switches` runs the
+specification, on the schematics). `make switches` runs the
 switch on-resistance bench at the corner crossings, `make crossings` runs each block's shortest
 bench once at the crossings of the ranges, and `make plots` (with matplotlib) redraws
 the plot above from the last signoff run.

@@ -52,10 +52,12 @@ All figures are schematic, from single `signoff sim` runs of the named bench at 
 
 | corner | decision_ns (comp_tran) | trip point of slices 0, 3, 6 against the ideal, mV at u (comp_tran) | offset sigma, mV at the gates (comp_offset) |
 |---|---|---|---|
-| tt | 0.97 | -11.25, +0.25, +11.25 | 7.14 |
-| slow | 1.65 | -13.75, +0.25, +13.75 | |
-| cold | 1.88 | -25.25, -0.25, +25.25 | |
-| fast | 0.61 | -7.25, +0.25, +7.25 | |
+| tt | 0.66 | -6.75, +2.75, +6.75 | 7.81 |
+| slow | 1.18 | -11.75, +0.75, +11.75 | |
+| cold | 1.81 | -26.75, +3.25, +26.75 | |
+| fast | 0.41 | +1.25, +6.25, -1.25 | |
+
+The figures come from the clean-clone CI run of commit 97dbd94 (schematic).
 
 Both benches start from a defined state: P1 and P2 overlap for the first 0.3 ns so that every summer plate starts on a driven node, the latches start from initial conditions, and a short first cycle leaves the tail and the top plates as any earlier decision would, so no operating point depends on ngspice's transient fallback. The decision is taken at the CLK rise of an ordinary 40 MHz cycle.
 
@@ -89,4 +91,4 @@ NOR latch kept; the offset row is met with it.
 
 ## Open points
 
-The outer slices' trip points lie outside the ideal by the same amount on both sides (11.25 mV at u at tt, 25.25 mV at cold, 7.25 mV at fast), while the centre slice is within 0.25 mV: the error takes the sign of the slice's distance from the centre, as a lower summer gain than the one third the ladder is set for would, and it is not an offset. The previous comp_tran saw about 1.2 mV at the plates from the charge of the two reset switches at taps 171 mV apart, which is less than the error. The first suspect is the input pair's gate charge: the P and N plates are reset to taps 171 mV apart while the tail is off, and the decision is taken with both gates near the mid tap and the channel inverted, so the gate capacitance, which changes between the two states, adds a charge that follows the tap difference and its sign. This has not been tested. In the loop the error is a quantizer error, shaped with the quantization noise, and at the plates (8.4 mV at cold) it is far below the 57 mV step.
+The outer slices' trip points lie outside the ideal by the same amount on both sides at tt, slow and cold (6.75, 11.75 and 26.75 mV at u), and inside it by 1.25 mV at fast, while the centre slice is within 6.25 mV; the set-aside slice of the design failures above read 11.25, 13.75, 25.25 and 7.25 mV outside, with its centre within 0.25 mV. At tt, slow and cold the error takes the sign of the slice's distance from the centre, as a lower summer gain than the one third the ladder is set for would, and it is not an offset. The previous comp_tran saw about 1.2 mV at the plates from the charge of the two reset switches at taps 171 mV apart, which is less than the error. The first suspect is the input pair's gate charge: the P and N plates are reset to taps 171 mV apart while the tail is off, and the decision is taken with both gates near the mid tap and the channel inverted, so the gate capacitance, which changes between the two states, adds a charge that follows the tap difference and its sign. This has not been tested. In the loop the error is a quantizer error, shaped with the quantization noise, and at the plates (8.4 mV at cold) it is far below the 57 mV step.

@@ -113,18 +113,21 @@ prints the bank and DAC fractions of each position, their spread, the cubic term
 packet, the dependence on the previous code, the leak, and y1 at the comparators' decision against
 y1 held.
 
-| figure (int1_loop, tt, extracted leaf with the OTA1 schematic) | value |
-|---|---|
-| bank fractions, positions 0 to 3 | @BANK@ |
-| DAC fractions, positions 0 to 3 | @DAC@ |
-| fraction_spread_pct | @SPREAD@ (at most 0.1) |
-| packet_dependence_pct | @PACKET@ |
-| dac_memory_pct | @MEMORY@ |
-| y1_decision_weight | @WEIGHT@ |
+| figure (int1_loop, schematic, clean-clone CI run of commit 97dbd94) | tt | slow | cold | fast |
+|---|---|---|---|---|
+| bank fractions, positions 0 to 3 (tt) | 0.9914, 0.9904, 0.9918, 0.9898 | | | |
+| DAC fractions, positions 0 to 3 (tt) | 0.9852, 0.9874, 0.9857, 0.9865 | | | |
+| fraction_spread_pct (at most 0.1) | 0.223 | 0.495 | 0.808 | 0.348 |
+| packet_dependence_pct (tt) | -0.258 | | | |
+| dac_memory_pct (tt) | 0.005 | | | |
+| y1_decision_weight (tt) | 0.996 | | | |
 
-The first run (before the leaf was drawn, OTA1 of the previous landing, schematic) gave a spread of
-0.205 %, with the two chopper states apart: bank fractions 0.9962 and 0.9966 in one state, 0.9955
-and 0.9951 in the other. The cause is not found yet, and the row stays open with that record.
+The table is the second attempt, on the present OTA1 (sinks, sources and boosters chopped). The
+first run (OTA1 of the previous landing, schematic) gave a spread of 0.205 %, with the two chopper
+states apart: bank fractions 0.9962 and 0.9966 in one state, 0.9955 and 0.9951 in the other. The
+second keeps the same pattern, positions 0 and 2 against 1 and 3, in the bank and in the DAC
+fractions, and its fractions are about 0.5 % lower. The cause is not found yet, and the row stays
+open with both records.
 
 The first bootstrapped track switch (5 µm, capacitor bottom following the bottom plate, no XMkS15) sampled with HD3 at -74.7 dBc at tt in a scratch run of the tracking_distortion deck, against -146.5 dBc read before the gate opened. At turn-off the pull-down drained the boost capacitor through XMkS10, and the follower dragged the floating bottom plate down with it (by 0.15 V at tt and 0.36 V at ss, 1.08 V and -40 °C), and the held top plate with it below ground. At ss, 1.08 V and -40 °C the floating capacitor bottom also fell to -0.4 V at every track edge (while TRKBk had fallen and the gate was not yet up), and that put 353 mV over VDD on the devices of K. XMkS11 now returns the capacitor bottom to the input, whose source impedance absorbs the drag, and XMkS15 holds it on the plate during the edge.
 

@@ -176,7 +176,8 @@ block at a time on the schematic outside the signoff configuration before it was
        capacitor, charged to VDD while the gate is open, so the gate stays 0.90 to 0.92 of VDD
        above the input at every input level. The capacitor recharges in every cycle of reset
        too, so the first sample after reset has the full drive. tracking_distortion on the
-       schematic, four banks rotating through hulmod_drivers: worst of HD2 and HD3 -119.1 dBc
+       schematic, four banks rotating through hulmod_drivers (clean-clone CI run of commit
+       97dbd94; the ff, 1.08 V, 105 C figure from a scratch run of the same deck): worst of HD2 and HD3 -119.1 dBc
        at tt, -110.0 at slow, -104.5 at cold, -121.9 at fast, and -116.3 dBc at ff, 1.08 V,
        105 C (a scratch run of the same deck).
      - ``tracking_distortion`` row of the project's configuration (at most -88 dBc, every corner)
@@ -189,7 +190,7 @@ block at a time on the schematic outside the signoff configuration before it was
        PMOS sources have choppers of their own. The output and booster choppers run on the
        overlapping phases CHM and CHMB and the source chopper is PMOS on the non-overlapping
        CHOP and CHOPB, both low in the gap, so no chopper opens both paths of a current at
-       once. int1_noise on the schematic: the unchopped flicker (cascodes and chopper switches)
+       once. int1_noise on the schematic (clean-clone CI run of commit 97dbd94): the unchopped flicker (cascodes and chopper switches)
        is 0.33 uV at the modulator input at tt, 0.41 uV at slow and 0.38 uV at cold.
      - ``int1_flicker_residual`` row of the project's configuration (int1_noise, at most
        8 uV at tt, slow and cold)
@@ -199,7 +200,7 @@ block at a time on the schematic outside the signoff configuration before it was
      - serious
      - The banks grow to 400 fF (two 200 fF units each, DAC units scaled with them). OTA1's pair was widened for a gm/id near 13 at 1.7 times the current (126 uA of tail at
        tt), its input chopper switches widened from 2 um to 8 um, and 183 fF across its outputs
-       lowers the noise bandwidth. int1_noise on the schematic: OTA1 white noise 10.8 nV/rtHz
+       lowers the noise bandwidth. int1_noise on the schematic (same run): OTA1 white noise 10.8 nV/rtHz
        at tt and 13.6 nV/rtHz at slow, in-band thermal noise 40.6 uV at tt and 43.6 uV at slow,
        and an SNDR estimate of 73.4 dB at slow with the quantization noise, the 1/f residual and
        the distortion at their budgets (.noise estimates).
@@ -230,9 +231,9 @@ block at a time on the schematic outside the signoff configuration before it was
      - Not repaired. A slice with its regeneration devices lengthened to 0.18 um and its latch
        behind two inverters reached 7.14 mV of sigma, but stopped the whole modulator at tt with
        'timestep too small' in a centre-slice decision and was set aside. On hulmod_flash itself
-       the kept slice reads 7.81 mV (comp_offset, 30 samples at tt, schematic), and the outer
-       trip points lie 26.75 mV outside the ideal at u at cold (comp_tran) with the centre within
-       3.25 mV; both stay in the pending list.
+       the kept slice reads 7.81 mV (comp_offset, 30 samples at tt, schematic, clean-clone CI run
+       of commit 97dbd94), and the outer trip points lie 26.75 mV outside the ideal at u at cold
+       (comp_tran, same run) with the centre within 3.25 mV; both stay in the pending list.
      - ``comp_offset`` row
    * - R7
      - In reset the DAC ran with no bank charge against it and lifted the first integrator's

@@ -48,7 +48,7 @@ Every slice has 21 MOSFETs. The flash adds 24, so the quantizer has 171.
 
 ## Measured figures
 
-All figures are schematic, from single `signoff sim` runs of the named bench at the named corner. Both benches instantiate hulmod_flash itself, with its own summer switches, ladder and the other six slices, and drive u and the integrator outputs from 100 ohm per side. comp_tran first finds the trip point of slices 3, 0 and 6 by successive approximation (nine decisions, 0.25 mV of resolution at u), then steps u to 5 mV on either side of each trip point and gives the worse of rising Q and rising QB as decision_ns. Its trip points are printed at u against the ideal 0 and ±3 x 171.4 mV. comp_offset gives the trip point of slice 0 referred to the input pair gates (u over the summer gain of one third), and its sigma is over 30 mismatch samples at tt.
+All figures are schematic, from the clean-clone CI run of commit 97dbd94. Both benches instantiate hulmod_flash itself, with its own summer switches, ladder and the other six slices, and drive u and the integrator outputs from 100 ohm per side. comp_tran first finds the trip point of slices 3, 0 and 6 by successive approximation (nine decisions, 0.25 mV of resolution at u), then steps u to 5 mV on either side of each trip point and gives the worse of rising Q and rising QB as decision_ns. Its trip points are printed at u against the ideal 0 and ±3 x 171.4 mV. comp_offset gives the trip point of slice 0 referred to the input pair gates (u over the summer gain of one third), and its sigma is over 30 mismatch samples at tt.
 
 | corner | decision_ns (comp_tran) | trip point of slices 0, 3, 6 against the ideal, mV at u (comp_tran) | offset sigma, mV at the gates (comp_offset) |
 |---|---|---|---|
@@ -56,8 +56,6 @@ All figures are schematic, from single `signoff sim` runs of the named bench at 
 | slow | 1.18 | -11.75, +0.75, +11.75 | |
 | cold | 1.81 | -26.75, +3.25, +26.75 | |
 | fast | 0.41 | +1.25, +6.25, -1.25 | |
-
-The figures come from the clean-clone CI run of commit 97dbd94 (schematic).
 
 Both benches start from a defined state: P1 and P2 overlap for the first 0.3 ns so that every summer plate starts on a driven node, the latches start from initial conditions, and a short first cycle leaves the tail and the top plates as any earlier decision would, so no operating point depends on ngspice's transient fallback. The decision is taken at the CLK rise of an ordinary 40 MHz cycle.
 

@@ -46,6 +46,7 @@ P1S and P2S are both high while IDLE is, so OTA1's CMFB sits in its reset state:
 VCM, VCTL on the IBIAS level, and the sense capacitors charged to their difference. The refresh
 once per 100 ns frame alone could not follow the 100 ns supply ramp of the modulator bench: the
 OTA1 outputs rose to 1.0 to 1.1 V during the ramp, and the first integrator's summing nodes with
-them through the integrating capacitors, to 0.68 V at fast and 0.74 V at cold (modulator, vin = 0,
+them through the integrating capacitors, to 0.68 V at fast and 0.74 V at cold (single `signoff sim` runs of the modulator bench, vin = 0,
 schematic, before the change). After it the first integrator's summing nodes stayed below 0.41 V
-at fast. CLR and CLRB, the same state buffered, clear int2 and int3 (see hulmod_int2).
+at fast (the same kind of run), and with OTA1's summing-node clear the whole circuit stayed below
+0.49 V at every corner (clean-clone CI run of commit 97dbd94). CLR and CLRB, the same state buffered, clear int2 and int3 (see hulmod_int2).

@@ -30,12 +30,12 @@ The int1_step bench starts the way the whole modulator does. VDD, the references
 
 | figure | tt | slow | cold | fast | limit |
 |---|---|---|---|---|---|
-| settle_ns (int1_step, schematic) | 20.4 | 31.6 | 17.0 | 16.5 | ≤ 40 at slow and cold |
+| settle_ns (int1_step, schematic) | 20.4 | 31.7 | 17.1 | 16.5 | ≤ 40 at slow and cold |
 | step, V (int1_step, schematic) | 0.3994 | 0.3978 | 0.3993 | 0.3995 | |
 | cm_start_mv, output common mode before the step against VCM (int1_step, schematic) | 9.2 | 1.1 | -1.5 | 18.8 | |
 | cm_end_mv, output common mode at 899 ns against VCM (int1_step, schematic) | 22.4 | 9.6 | 6.3 | 37.9 | |
 
-These are single `signoff sim` runs of int1_step on the present OTA1 (the chopped sinks, sources and boosters, see hulmod_ota1). The previous OTA1 settled in 21.9, 24.1, 25.3 and 17.8 ns. The rise of 8 to 19 mV between the two is the bank's own common-mode packet, which the CMFB removes over the next refreshes. In the loop the DAC cancels most of it.
+slow and cold come from the clean-clone CI run of commit 97dbd94; tt and fast, where the row does not apply, from single `signoff sim` runs of int1_step on the present OTA1 before its summing-node clear was added (the clear is off in this bench). The previous OTA1 settled in 21.9, 24.1, 25.3 and 17.8 ns. The rise of 8 to 19 mV between the two is the bank's own common-mode packet, which the CMFB removes over the next refreshes. In the loop the DAC cancels most of it.
 
 ## Input sampler
 
@@ -64,7 +64,7 @@ The largest gate-source or gate-drain voltage of any of these devices is VDD in 
 
 The tracking_distortion bench drives hulmod_drivers from bench phases (50 Ω, 100 ps edges) and a one-hot bank select that rotates at the CLK rise after eight cycles of reset, and places hulmod_int1_sc with all four banks on one input behind 100 Ω per side. The summing nodes are held at VCMI, the outputs at VCM and VCTL at 0.4 V, because the amplifier plays no part in sampling. The input is a coherent 95.24 kHz sine of 0.3 V peak differential (-6 dBFS) around 0.6 V, exactly one period in the 420-sample record that follows the reset and twelve more cycles. Each master cycle contributes the differential voltage across the capacitors of the bank that sampled in it, read 12.95 ns into the cycle, when the track gate is open and the release switches are not yet closed. scripts/tracking_figures.py takes HD2 and HD3 from the FFT of that record. It also reads the record at 12.45 ns, after the top-plate switch has opened and before the track gate does, which is the held charge itself (hd_held_worst_dbc). The later read also carries the bottom plate's turn-off step through the top plate's parasitic capacitance.
 
-| figure (tracking_distortion, schematic) | tt | slow | cold | fast | ff, 1.08 V, 105 °C | limit |
+| figure (tracking_distortion, schematic; tt to fast from the clean-clone CI run of commit 97dbd94, ff, 1.08 V, 105 °C from a scratch run of the same deck on the earlier drivers) | tt | slow | cold | fast | ff, 1.08 V, 105 °C | limit |
 |---|---|---|---|---|---|---|
 | hd2_dbc | -179.0 | -170.6 | -150.1 | -156.0 | -162.4 | ≤ -88 |
 | hd3_dbc | -119.1 | -110.0 | -104.5 | -121.9 | -116.3 | ≤ -88 |
@@ -72,7 +72,7 @@ The tracking_distortion bench drives hulmod_drivers from bench phases (50 Ω, 10
 | boost_first_v, gate drive at the first sample after reset | 1.096 | 0.995 | 0.996 | 1.192 | 0.970 | |
 | top_least_v, lowest top plate while held | 0.073 | 0.096 | 0.095 | 0.057 | 0.084 | |
 | stress_over_vdd_mv | 96.7 | 92.3 | 107.6 | 93.2 | 75.1 | |
-| analysis time, s | 1066 | 1000 | 1080 | 1106 | 3768 | |
+| analysis time, s | 1182 | 1050 | 1133 | 1141 | 3768 | |
 
 The columns tt to fast come from `signoff sim --schematic`, one bench at one corner on a machine shared with other runs. The ff, 1.08 V, 105 °C column is the cold run's deck rerun by hand with its corner lines changed (mos_ff, res, cap and hbt bcs, 105 °C), on a machine then loaded about twice over, which explains its time. One run takes 17 to 19 minutes of analysis time on a lightly loaded machine, and the bench sets minutes = 60. A record of several tone periods would take one such time for each period.
 

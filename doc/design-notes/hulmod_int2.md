@@ -47,7 +47,8 @@ MOSFETs per cell. int2_settling at the cold corner moved from 7.8 to 8.5 ns (int
 That holds the summing nodes in steady running, but not while the supply ramps. With the outputs
 of OTA2 pulled up before its CMFB has settled, the summing nodes of int2 and int3 reached 0.62 and
 0.63 V at the cold corner in the last cycle of the 100 ns supply ramp, and int3 still read 0.53 V
-in the next cycle at tt, slow and fast (modulator, vin = 0, schematic). While no bank is selected
+in the next cycle at tt, slow and fast (single `signoff sim` runs of the modulator bench, vin = 0,
+schematic). While no bank is selected
 (reset), CLR now holds both summing nodes on VCMI through an NMOS each and shorts the two outputs
 through a transmission gate, so the integrating capacitors start from no differential charge with
 the summing nodes at their level. The benches of the single integrators tie CLR low.

@@ -4,7 +4,7 @@ hulmod_ota1 is the first integrator's amplifier core. It is a fully differential
 
 ## Operation
 
-At typical the tail carries 126 µA (63 µA per pair side), each folding sink 106 µA and each output branch 43 µA; each cascode booster takes 5 µA (operating point of the int1_noise deck at tt, schematic). The input common mode is VCMI (0.2 V), and the pair wells sit on the tail to keep the tail saturated at ss, 1.08 V and -40 °C.
+At typical the tail carries 126 µA (63 µA per pair side), each folding sink 106 µA and each output branch 43 µA; each cascode booster takes 5 µA (operating point of the int1_noise deck at tt, schematic, a scratch rerun of that deck). The input common mode is VCMI (0.2 V), and the pair wells sit on the tail to keep the tail saturated at ss, 1.08 V and -40 °C.
 
 The pair drains and the sinks meet at the folding nodes FA and FB. The output chopper (MCO1 to MCO4, on the overlapping phases CHM and CHMB, so one path is always closed) connects FA and FB crosswise to the cascode sources SA and SB. The pair's signal current arrives at the folding nodes already chopped by the input chopper and is demodulated there, while the pair's and the sinks' own flicker noise, which arrives at baseband, leaves at fs/2. The PMOS sources MP1 and MP2 reach their cascodes through a PMOS chopper on CHOP and CHOPB (MCP1 to MCP4); the two phases are both low in the gap between them, so both paths conduct for a moment and the 43 µA source never sees an open drain. Each booster senses its own folding node and drives, through a transmission-gate chopper (MCG1 to MCG8), the cascode that this folding node feeds in the present state.
 
@@ -35,21 +35,21 @@ Every device is drawn with at most 10 µm per finger.
 
 ## Measured figures
 
-All figures are schematic, from single `signoff sim` runs of the named bench at the named corner on this circuit. The DC gain, the loop margins and the swing gain come from int1_ac with the chopper in one state; the swing gain is the open-loop incremental gain with the outputs at VCM ± 0.2 V, and the worse end is given.
+All figures are schematic, from the clean-clone CI run of commit 97dbd94 (int1_ac, int1_step, int1_noise). The DC gain, the loop margins and the swing gain come from int1_ac with the chopper in one state; the swing gain is the open-loop incremental gain with the outputs at VCM ± 0.2 V, and the worse end is given.
 
 | figure | tt | slow | cold | fast | limit |
 |---|---|---|---|---|---|
 | dc_gain_db (int1_ac) | 68.0 | 62.5 | 66.3 | 69.8 | ≥ 60 |
-| pm_dm_deg (int1_ac) | 85.6 | 86.7 | 90.6 | 84.9 | ≥ 55 |
+| pm_dm_deg (int1_ac) | 85.7 | 86.7 | 90.6 | 84.9 | ≥ 55 |
 | pm_cm_deg (int1_ac) | 88.1 | 89.3 | 94.8 | 87.8 | ≥ 55 |
 | pm_phases_deg (int1_ac) | 79.0 | 80.3 | 85.5 | 77.9 | ≥ 55 |
 | swing_gain_db at ±0.2 V per side (int1_ac) | 65.8 | 52.2 | 60.0 | 69.0 | > 54 at cold |
 | loop crossovers over the three states, MHz (int1_ac) | 37 to 82 | 28 to 65 | 39 to 96 | 49 to 104 | |
-| settle_ns (int1_step) | | 31.6 | 17.0 | | ≤ 40 at slow and cold |
+| settle_ns (int1_step) | | 31.7 | 17.1 | | ≤ 40 at slow and cold |
 
 ### Noise
 
-int1_noise runs .noise on OTA1 in its integrating configuration (bank 0 and the DAC on the summing nodes, the next stage's summer capacitors on the outputs), with the chopper held in one state, and reads the noise across the released bank. Each group's in-band flicker is given at the OTA input, 1 kHz to 300 kHz, with whether the choppers modulate it. The residual is the unchopped flicker referred to the modulator input by the switched capacitance over the bank's plate capacitance (1.80 to 1.81). These are .noise estimates.
+int1_noise runs .noise on OTA1 in its integrating configuration (bank 0 and the DAC on the summing nodes, the next stage's summer capacitors on the outputs), with the chopper held in one state, and reads the noise across the released bank. Each group's in-band flicker is given at the OTA input, 1 kHz to 300 kHz, with whether the choppers modulate it; tt, slow and cold come from the clean-clone CI run of commit 97dbd94, fast (where the row does not apply) from a single `signoff sim` run of the same circuit. The residual is the unchopped flicker referred to the modulator input by the switched capacitance over the bank's plate capacitance (1.80 to 1.81). These are .noise estimates.
 
 | group, in-band flicker at the OTA input (µV) | chopped | tt | slow | cold | fast |
 |---|---|---|---|---|---|

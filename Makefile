@@ -55,7 +55,7 @@ plots:
 
 # Magic writes each generated device cell beside the top cell, so it runs in build/layout.
 # It exits 0 after a script error, so the log and the GDS decide.
-LAYOUT_CELLS := hulmod_int1_sc
+LAYOUT_CELLS := hulmod_int1_sc hulmod_ota1
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CAP_UNIT ?=
 

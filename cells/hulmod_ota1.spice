@@ -93,13 +93,4 @@ XMB12 VCP VCP VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 * control node level
 XMRL VCTL VCS IBIAS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about 2.4 Mohm at typical, a dc level for the control node that gate leakage cannot move
 
-* wire loads
-XCW1 FA VSS cparasitic c=5f
-XCW2 FB VSS cparasitic c=5f
-XCW3 OUTP VSS cparasitic c=10f
-XCW4 OUTN VSS cparasitic c=10f
-XCW5 SA VSS cparasitic c=3f
-XCW6 SB VSS cparasitic c=3f
-XCW7 QA VSS cparasitic c=3f
-XCW8 QB VSS cparasitic c=3f
 .ends hulmod_ota1

@@ -1,6 +1,6 @@
 # Layout of the first integrator
 
-The first integrator is drawn as two leaves that hulmod_int1 joins: hulmod_int1_sc, the switched-capacitor network, and hulmod_ota1, the amplifier core. Each leaf has a Magic Tcl script in layout/ that places the kit's generated devices (the cap_cmim, sg13_lv_nmos and sg13_lv_pmos generators of the kit's Magic set-up) and draws every wire itself. `make layout` runs the scripts in Magic with the kit's rc file and writes build/layout/CELL.mag, CELL.gds and CELL.log. The .mag and GDS files are build products and are never committed. Only hulmod_int1_sc is drawn so far. hulmod_ota1 is drawn once its sizes are frozen.
+The first integrator is drawn as two leaves that hulmod_int1 joins: hulmod_int1_sc, the switched-capacitor network, and hulmod_ota1, the amplifier core. Each leaf has a Magic Tcl script in layout/ that places the kit's generated devices (the cap_cmim, sg13_lv_nmos and sg13_lv_pmos generators of the kit's Magic set-up) and draws every wire itself. `make layout` runs the scripts in Magic with the kit's rc file and writes build/layout/CELL.mag, CELL.gds and CELL.log. The .mag and GDS files are build products and are never committed. This note covers hulmod_int1_sc, and hulmod_ota1_layout.md covers hulmod_ota1.
 
 ![Layout of hulmod_int1_sc](../plots/hulmod_int1_sc_layout.png)
 

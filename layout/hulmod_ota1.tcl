@@ -47,6 +47,12 @@ proc partner_net {net} {
     if {$index < 0} {return $net}
     return [lindex $net_partners [expr {$index ^ 1}]]
 }
+proc half_of {net} {
+    global net_partners
+    set index [lsearch -exact $net_partners $net]
+    if {$index < 0} {return C}
+    return [expr {$index % 2 ? "B" : "A"}]
+}
 
 # groups: rail height, body net and devices from the axis outwards
 # Every device stands with its guard ring on the group's rail. A group
@@ -250,7 +256,9 @@ dict for {name device} $devices {
 # The top plate leaves on TopMetal1 and drops through TopVia1 beside the
 # plate, and the bottom plate leaves on a Metal5 tab, with the distances of
 # hulmod_int1_sc (MIM.i). Both continue on a short Metal5 jog to wherever
-# their Metal4 finds room through the rows above.
+# their Metal4 finds room through the rows above. The top plate leaves on
+# the side of its own half, so that XCGA and XCGB are mirrored and the two
+# plates of XCL each sit in the half of their net.
 set plate_edge -4.0
 set capacitors {CL 0 CGA -11.4 CGB 11.4}
 set pins {}
@@ -266,6 +274,8 @@ foreach {name x} $capacitors {
     draw::place [dict get $cap_cells $side] $x [expr {$plate_edge - $side / 2.0 - 0.6}] X$name
 
     set offset [expr {min(2.0, $side / 2.0 - 1.1)}]
+    if {[half_of $top_net] eq "B"} {set offset [expr {-$offset}]}
+    set key [expr {[half_of $top_net] eq "B" ? [partner_of $name] : $name}]
     set top_x [expr {$x - $offset}]
     set via5_y [expr {$plate_edge + 1.42}]
     set via4_y [expr {$via5_y + 1.0}]
@@ -273,13 +283,13 @@ foreach {name x} $capacitors {
     draw::rect m5 [expr {$top_x - 0.41}] [expr {$via5_y - 0.41}] [expr {$top_x + 0.41}] [expr {$via4_y + 0.25}]
     draw::square via5 $top_x $via5_y 0.62
     lappend pins [dict create net $top_net kind m5 x1 [expr {$top_x - 1.5}] x2 [expr {$top_x + 1.5}] \
-        y $via4_y key $name:top side C home $top_x]
+        y $via4_y key $key:[expr {$name eq "CL" ? "plate" : "top"}] side [half_of $top_net] home $top_x]
 
     set bottom_x [expr {$x + $offset}]
     set tab_via [expr {$plate_edge + 0.9}]
     draw::rect m5 [expr {$bottom_x - 0.3}] [expr {$plate_edge - 0.1}] [expr {$bottom_x + 0.3}] [expr {$plate_edge + 1.15}]
     lappend pins [dict create net $bottom_net kind m5 x1 [expr {$bottom_x - 1.5}] x2 [expr {$bottom_x + 1.5}] \
-        y $tab_via key $name:bottom side C home $bottom_x]
+        y $tab_via key $key:[expr {$name eq "CL" ? "plate" : "bottom"}] side [half_of $bottom_net] home $bottom_x]
 }
 set slot_low [expr {$plate_edge + 2.67 + 0.4}]
 
@@ -379,7 +389,11 @@ dict for {name device} $placed {
         foreach contact $contacts contact_net $nets {
             if {$contact_net eq $net} {draw::square via2 $contact $level 0.2}
         }
-        add_pin $net $left $right $level $key_name:[expr {$level < $centre ? "low" : "high"}] $side
+        if {$name eq "PAIR" && $net ne "TAIL"} {
+            add_pin $net $left $right $level PAIR:drain [half_of $net]
+        } else {
+            add_pin $net $left $right $level $key_name:[expr {$level < $centre ? "low" : "high"}] $side
+        }
     }
     if {$fingers == 1} continue
     if {$name eq "PAIR"} {
@@ -395,8 +409,13 @@ dict for {name device} $placed {
                 }
             }
         }
-        add_pin GA $left $right $gate_y PAIR:GA C
-        add_pin GB $left $right $lower_y PAIR:GB C
+        # The gate straps reach 1 um past the ring and drop there, because a
+        # drop from the upper strap across the pair would load GA alone.
+        add_pin GA [expr {$left - 1.0}] $right $gate_y PAIR:gate A
+        lset pins end [dict replace [lindex $pins end] x2 [draw::snap [expr {$left - 0.5}]]]
+        add_pin GB $left [expr {$right + 1.0}] $lower_y PAIR:gate B
+        lset pins end [dict replace [lindex $pins end] x1 [draw::snap [expr {$right + 0.5}]]]
+        set pair_band [list $left $right $lower_y $gate_y]
     } else {
         foreach gate_x $gate_xs {draw::square via2 $gate_x $gate_y 0.2}
         add_pin [lindex $gates 0] $left $right $gate_y $key_name:g $side
@@ -479,9 +498,12 @@ proc track_net {net y} {
 }
 
 # track slots on Metal5
-# Each net takes the free slot that keeps its Metal4 shortest. A B net takes
-# the slot of its A partner where the two spans leave room, so that both
-# halves see the same wiring.
+# Each net takes the free slot that keeps its Metal4 short and its track off
+# the Metal3 straps of other nets. Partner nets are placed together. Where
+# their spans leave room they share one slot, so that both halves see the
+# same wiring. Partners whose spans cross take slots 1.2 um apart, and the
+# slot between them and the slots outside them stay empty along their
+# spans, so that each sees only its partner on Metal5, and that weakly.
 set slot_pitch 0.6
 set slot_high 0
 dict for {name device} $placed {
@@ -492,66 +514,195 @@ for {set y $slot_low} {$y <= $slot_high} {set y [expr {$y + $slot_pitch}]} {
     lappend slots [draw::snap $y]
 }
 
+# The drops of either half stay 0.6 um off the axis, so that partner
+# tracks which meet there can still share a slot.
+set pins [lmap pin $pins {
+    switch -- [dict get $pin side] {
+        A {dict set pin x2 [draw::snap [expr {min([dict get $pin x2], -0.6)}]]}
+        B {dict set pin x1 [draw::snap [expr {max([dict get $pin x1], 0.6)}]]}
+    }
+    set pin
+}]
+
 set net_pins [dict create]
 foreach pin $pins {
     dict lappend net_pins [track_net [dict get $pin net] [dict get $pin y]] $pin
 }
 
+set clocks {CHOP CHOPB CHM CHMB CLR}
+
+# partner nets first, then the tail, which must stay beside the pair
 set order {}
 foreach {a b} $net_partners {
     if {[dict exists $net_pins $a]} {lappend order $a}
     if {[dict exists $net_pins $b]} {lappend order $b}
 }
+lappend order TAIL
 set others {}
 dict for {net list} $net_pins {
     if {$net ni $order} {lappend others [list $net [llength $list]]}
 }
 foreach item [lsort -integer -decreasing -index 1 $others] {lappend order [lindex $item 0]}
 
-set reserved {}
-set track_y [dict create]
-set reach [dict create]
-foreach net $order {
+proc net_span {net} {
+    global net_pins
     set left 1e9
     set right -1e9
-    set heights {}
     foreach pin [dict get $net_pins $net] {
         set left [expr {min($left, [dict get $pin x1])}]
         set right [expr {max($right, [dict get $pin x2])}]
-        lappend heights [dict get $pin y]
     }
-    set left [expr {$left - 0.3}]
-    set right [expr {$right + 0.3}]
-    set choices {}
-    foreach slot $slots {
-        set cost 0
-        foreach height $heights {set cost [expr {$cost + abs($slot - $height)}]}
-        set partner [partner_net $net]
-        if {$partner ne $net && [dict exists $track_y $partner] && [dict get $track_y $partner] == $slot} {
-            set cost -1
+    return [list [expr {$left - 0.3}] [expr {$right + 0.3}]]
+}
+
+proc strap_overlap {net slot} {
+    global straps
+    lassign [net_span $net] left right
+    set net [lindex [split $net @] 0]
+    set length 0
+    foreach strap $straps {
+        lassign $strap other x1 y1 x2 y2
+        if {$other eq $net || $y2 < $slot - 0.45 || $y1 > $slot + 0.45} continue
+        set length [expr {$length + max(0, min($x2, $right) - max($x1, $left))}]
+    }
+    return $length
+}
+
+# A drop of another net that has to cross the input pair counts three
+# times its length there, and a clock drop that has to cross a strap of a
+# partner net counts 5 um more.
+proc slot_cost {net slot} {
+    global net_pins pair_band straps clocks
+    lassign $pair_band pair_left pair_right pair_low pair_high
+    set cost [expr {0.5 * [strap_overlap $net $slot]}]
+    foreach pin [dict get $net_pins $net] {
+        set y [dict get $pin y]
+        set cost [expr {$cost + abs($slot - $y)}]
+        if {$net in $clocks} {
+            foreach strap $straps {
+                lassign $strap other x1 y1 x2 y2
+                if {[half_of $other] ne "C" && $x1 <= [dict get $pin x1] && $x2 >= [dict get $pin x2] &&
+                        ($y1 + $y2) / 2.0 > min($y, $slot) && ($y1 + $y2) / 2.0 < max($y, $slot)} {
+                    set cost [expr {$cost + 5}]
+                }
+            }
         }
-        lappend choices [list $slot $cost]
+        if {$net ni {TAIL FA FB GA GB} && [dict get $pin x1] >= $pair_left && [dict get $pin x2] <= $pair_right} {
+            set crossed [expr {min($pair_high, max($slot, $y)) - max($pair_low, min($slot, $y))}]
+            if {$crossed > 0} {set cost [expr {$cost + 2 * $crossed}]}
+        }
     }
-    set found 0
-    foreach choice [lsort -real -index 1 $choices] {
-        set slot [lindex $choice 0]
-        set free 1
-        foreach other $reserved {
-            lassign $other other_slot other_left other_right
-            if {$other_slot == $slot && $left < $other_right + 0.6 && $other_left < $right + 0.6} {
-                set free 0
+    return $cost
+}
+
+# a quiet slot only has to stay clear of tracks
+proc slot_free {slot left right {quiet 0}} {
+    global reserved
+    foreach other $reserved {
+        lassign $other other_slot other_left other_right other_quiet
+        if {$quiet && $other_quiet} continue
+        if {abs($other_slot - $slot) < 0.001 && $left < $other_right + 0.6 && $other_left < $right + 0.6} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# clocks keep a slot away from the tracks of partner nets
+proc beside_partner {slot left right} {
+    global reserved slot_pitch
+    foreach other $reserved {
+        lassign $other other_slot other_left other_right other_quiet other_net
+        if {$other_quiet || [half_of $other_net] eq "C"} continue
+        if {abs(abs($other_slot - $slot) - $slot_pitch) < 0.001 && $left < $other_right && $other_left < $right} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc take_slot {net slot} {
+    global reserved track_y reach
+    lassign [net_span $net] left right
+    lappend reserved [list $slot $left $right 0 $net]
+    dict set track_y $net $slot
+    dict set reach $net [list $left $right]
+}
+
+# No track runs over the input pair between its gate straps. A track there
+# would be crossed by the drop from the upper gate strap only, and one half
+# of the pair would see it.
+set reserved {}
+lassign $pair_band pair_left pair_right pair_low pair_high
+foreach slot $slots {
+    if {$slot > $pair_low - 0.45 && $slot < $pair_high + 0.45} {
+        lappend reserved [list $slot $pair_left $pair_right 1]
+    }
+}
+set track_y [dict create]
+set reach [dict create]
+foreach net $order {
+    if {[dict exists $track_y $net]} continue
+    lassign [net_span $net] left right
+    set partner [partner_net $net]
+    if {$partner eq $net || ![dict exists $net_pins $partner]} {
+        set choices [lmap slot $slots {list [slot_cost $net $slot] $slot}]
+        set found 0
+        foreach choice [lsort -real -index 0 $choices] {
+            set slot [lindex $choice 1]
+            if {$net in $clocks && [beside_partner $slot $left $right]} continue
+            if {[slot_free $slot $left $right]} {
+                take_slot $net $slot
+                set found 1
                 break
             }
         }
-        if {$free} {
-            lappend reserved [list $slot $left $right]
-            dict set track_y $net $slot
-            dict set reach $net [list $left $right]
-            set found 1
-            break
+        if {!$found} {error "no free track for $net"}
+        continue
+    }
+
+    lassign [net_span $partner] partner_left partner_right
+    set crossing [expr {$left < $partner_right + 0.6 && $partner_left < $right + 0.6}]
+    set choices {}
+    for {set index 0} {$index < [llength $slots]} {incr index} {
+        set slot [lindex $slots $index]
+        if {!$crossing} {
+            lappend choices [list [expr {[slot_cost $net $slot] + [slot_cost $partner $slot]}] $slot $slot]
+            continue
+        }
+        if {$index + 2 >= [llength $slots]} continue
+        set upper [lindex $slots [expr {$index + 2}]]
+        foreach {own other} [list $slot $upper $upper $slot] {
+            set skew [expr {abs([strap_overlap $net $own] - [strap_overlap $partner $other])}]
+            lappend choices [list [expr {[slot_cost $net $own] + [slot_cost $partner $other] + 2 * $skew}] $own $other]
         }
     }
-    if {!$found} {error "no free track for $net"}
+    set found 0
+    foreach choice [lsort -real -index 0 $choices] {
+        lassign $choice cost own other
+        if {![slot_free $own $left $right] || ![slot_free $other $partner_left $partner_right]} continue
+        if {$crossing} {
+            if {$own < $other} {
+                set below [list [expr {$own - $slot_pitch}] $left $right]
+                set above [list [expr {$other + $slot_pitch}] $partner_left $partner_right]
+            } else {
+                set below [list [expr {$other - $slot_pitch}] $partner_left $partner_right]
+                set above [list [expr {$own + $slot_pitch}] $left $right]
+            }
+            set between [list [expr {($own + $other) / 2.0}] [expr {min($left, $partner_left)}] [expr {max($right, $partner_right)}]]
+            if {![slot_free {*}$below 1] || ![slot_free {*}$above 1] || ![slot_free {*}$between 1]} continue
+        }
+        take_slot $net $own
+        take_slot $partner $other
+        if {$crossing} {
+            lappend reserved [list [draw::snap [lindex $below 0]] {*}[lrange $below 1 2] 1]
+            lappend reserved [list [draw::snap [lindex $above 0]] {*}[lrange $above 1 2] 1]
+            lappend reserved [list [draw::snap [lindex $between 0]] {*}[lrange $between 1 2] 1]
+        }
+        set found 1
+        break
+    }
+    if {!$found} {error "no free tracks for $net and $partner"}
 }
 
 # drops on Metal4
@@ -586,17 +737,75 @@ proc riser {net x y1 y2} {
     draw::vertical $net $x $low $high
 }
 
+# Drops of other nets alongside, weighted by their nearness. A drop keeps
+# away from them where its strap allows, because the side coupling of two
+# long drops is the largest wiring load on the folding nodes.
+proc neighbours {net x1 x2 y track} {
+    lassign [metal4_span $y $track] low high
+    set near {}
+    foreach other $draw::verticals {
+        lassign $other other_net other_x other_low other_high
+        if {$other_net eq $net || $other_x < $x1 - 1.2 || $other_x > $x2 + 1.2} continue
+        set length [expr {min($high, $other_high) - max($low, $other_low)}]
+        if {$length > 0} {lappend near [list $other_x $length]}
+    }
+    return $near
+}
+
+proc crowding {near x} {
+    set cost 0
+    foreach item $near {
+        lassign $item other_x length
+        set distance [expr {abs($other_x - $x)}]
+        if {$distance < 1.2} {set cost [expr {$cost + $length * (1.2 - $distance)}]}
+    }
+    return $cost
+}
+
 proc drop_search {net x1 x2 y track preferred} {
     set candidates {}
     if {$preferred >= $x1 && $preferred <= $x2} {
         lappend candidates [list [draw::snap $preferred] -1]
     }
+    set near [neighbours $net $x1 $x2 $y $track]
     for {set x $x1} {$x <= $x2 + 1e-6} {set x [expr {$x + 0.05}]} {
-        lappend candidates [list [draw::snap $x] [expr {abs($x - $preferred)}]]
+        lappend candidates [list [draw::snap $x] [expr {[crowding $near $x] + 0.2 * abs($x - $preferred)}]]
     }
     foreach candidate [lsort -real -index 1 $candidates] {
         set x [lindex $candidate 0]
         if {[free_metal4 $net $x $y $track]} {return $x}
+    }
+    return ""
+}
+
+# A pin whose partner has no drop yet looks for a place where the mirror
+# place is free for the partner too.
+proc pin_route {pin} {
+    global track_y
+    set subnet [track_net [dict get $pin net] [dict get $pin y]]
+    return [list $subnet [dict get $pin x1] [dict get $pin x2] [dict get $pin y] [dict get $track_y $subnet]]
+}
+
+proc mirror_search {pin partner preferred} {
+    lassign [pin_route $pin] net x1 x2 y track
+    lassign [pin_route $partner] partner_subnet partner_x1 partner_x2 partner_y partner_track
+    set low [expr {max($x1, -$partner_x2)}]
+    set high [expr {min($x2, -$partner_x1)}]
+    set near [neighbours $net $low $high $y $track]
+    set partner_near [neighbours $partner_subnet [expr {-$high}] [expr {-$low}] $partner_y $partner_track]
+    set candidates {}
+    for {set x $low} {$x <= $high + 1e-6} {set x [expr {$x + 0.05}]} {
+        set cost [expr {[crowding $near $x] + [crowding $partner_near [expr {-$x}]] + 0.2 * abs($x - $preferred)}]
+        lappend candidates [list [draw::snap $x] $cost]
+    }
+    foreach candidate [lsort -real -index 1 $candidates] {
+        set x [lindex $candidate 0]
+        if {![free_metal4 $net $x $y $track]} continue
+        lassign [metal4_span $y $track] bottom top
+        lappend draw::verticals [list $net $x [expr {$bottom - 0.15}] [expr {$top + 0.15}] 0.26]
+        set free [free_metal4 $partner_subnet [draw::snap [expr {-$x}]] $partner_y $partner_track]
+        set draw::verticals [lrange $draw::verticals 0 end-1]
+        if {$free} {return $x}
     }
     return ""
 }
@@ -644,7 +853,11 @@ for {set pass 1} {$pass <= 80} {incr pass} {
         if {$side ne "C" && [dict exists $chosen $key,$mirror]} {
             set preferred [expr {-[dict get $chosen $key,$mirror]}]
         }
-        set x [drop_search $subnet $x1 $x2 $y $track $preferred]
+        set x ""
+        if {$side ne "C" && ![dict exists $chosen $key,$mirror] && [dict exists $partner_pin $key,$mirror]} {
+            set x [mirror_search $pin [lindex $pins [dict get $partner_pin $key,$mirror]] $preferred]
+        }
+        if {$x eq ""} {set x [drop_search $subnet $x1 $x2 $y $track $preferred]}
         if {$x eq ""} {
             set failed $index
             break
@@ -685,6 +898,20 @@ foreach item $plan {
 }
 
 # supply joins on Metal4, inside the span that both tracks may take
+# Each join is drawn twice, at mirrored places as far out as they are free,
+# because a single one beside a drop of one half loads that half only.
+proc mirror_join {net left right lower_y upper_y} {
+    for {set x [expr {max($left, -$right)}]} {$x <= 1e-6} {set x [expr {$x + 0.05}]} {
+        set x [draw::snap $x]
+        if {![free_metal4 $net $x $lower_y $upper_y]} continue
+        lappend draw::verticals [list $net $x [expr {$lower_y - 0.15}] [expr {$upper_y + 0.15}] 0.26]
+        set free [free_metal4 $net [draw::snap [expr {-$x}]] $lower_y $upper_y]
+        set draw::verticals [lrange $draw::verticals 0 end-1]
+        if {$free} {return [lsort -unique -real [list $x [draw::snap [expr {-$x}]]]]}
+    }
+    return ""
+}
+
 foreach net {VSS VDD} {
     set bands [lsort -real -index 1 [lmap subnet [dict keys $track_y $net@*] {list $subnet [dict get $track_y $subnet]}]]
     for {set index 1} {$index < [llength $bands]} {incr index} {
@@ -694,13 +921,15 @@ foreach net {VSS VDD} {
         lassign [dict get $reach $upper] upper_left upper_right
         set left [expr {max($lower_left, $upper_left) + 0.3}]
         set right [expr {min($lower_right, $upper_right) - 0.3}]
-        set x [drop_search $net $left $right $lower_y $upper_y $left]
-        if {$x eq ""} {error "no free Metal4 to join $lower and $upper"}
-        riser $net $x $lower_y $upper_y
-        draw::square via4 $x $lower_y 0.2
-        draw::square via4 $x $upper_y 0.2
-        dict lappend drops $lower $x
-        dict lappend drops $upper $x
+        set xs [mirror_join $net $left $right $lower_y $upper_y]
+        if {$xs eq ""} {error "no free Metal4 to join $lower and $upper"}
+        foreach x $xs {
+            riser $net $x $lower_y $upper_y
+            draw::square via4 $x $lower_y 0.2
+            draw::square via4 $x $upper_y 0.2
+            dict lappend drops $lower $x
+            dict lappend drops $upper $x
+        }
     }
 }
 

@@ -34,9 +34,9 @@ feed-forward. Its noise transfer function at the master rate is
 Every figure below comes from `signoff run signoff/hulmod.toml` (the last step of `make test`) in
 the clean-clone run of `bash .ci/run` named under the table, on the schematic netlists with
 estimated wire loads, at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, 105 C), cold (ss, 1.08 V,
--40 C) and fast (ff, 1.32 V, -40 C). The drawn leaf hulmod_int1_sc is checked in
-signoff/hulmod_int1.toml (DRC, LVS and its capacitor-ratio row on the extracted layout) and is not
-simulated extracted here. "Where" names the corner and input of the worst figure. The rows after
+-40 C) and fast (ff, 1.32 V, -40 C). The two drawn leaves of the first integrator, hulmod_int1_sc
+and hulmod_ota1, are checked in signoff/hulmod_int1.toml (DRC, LVS and the capacitor-ratio row on
+the extracted layout) and are not simulated extracted here. "Where" names the corner and input of the worst figure. The rows after
 the specification's own are the project's: the loop equations, the summing-node common mode and
 output swing in start-up, the first integrator's in-loop fractions, the sampler's distortion and the
 first amplifier's unchopped flicker noise. Rows that show no figure belong to parts not built yet or read a run that gave none,
@@ -107,7 +107,7 @@ thread, eight at a time, against the 480 s of the budget, and the whole of `bash
 | hulmod | top level, the blocks below and the sequencer through d_cosim |
 | hulmod_int1 | hulmod_ota1 and hulmod_int1_sc |
 | hulmod_int1_sc | four input banks with bootstrapped track switches, integrating capacitors, switches, the capacitors and switches of OTA1's common-mode feedback (drawn) |
-| hulmod_ota1 | folded cascode with PMOS input, pair, sinks, sources and boosters chopped at fs/2, bias for the whole modulator |
+| hulmod_ota1 | folded cascode with PMOS input, pair, sinks, sources and boosters chopped at fs/2, bias for the whole modulator (drawn) |
 | hulmod_int2, hulmod_int3 | hulmod_ota2 and hulmod_int2_sc or hulmod_int3_sc |
 | hulmod_int2_sc, hulmod_int3_sc | sampling and integrating capacitors with their switches |
 | hulmod_ota2 | smaller folded cascode with SC common-mode feedback |
@@ -121,6 +121,18 @@ thread, eight at a time, against the 480 s of the budget, and the whole of `bash
 The design of each cell, its figures and the failures met on the way are in doc/design-notes/.
 The review of the plan and its coverage is in doc/design_review.rst, and the on-resistance of
 every switch at the corner crossings is in doc/switches.md.
+
+## Layout
+
+The first integrator is drawn as two leaves by the Magic Tcl scripts in layout/ (`make layout`):
+hulmod_int1_sc, the banks and integrating capacitors in a common-centroid row with their switches,
+and hulmod_ota1, the amplifier core mirrored about its axis with an interdigitated input pair.
+Both are DRC clean and LVS matched in signoff/hulmod_int1.toml. The floor plans and the wiring
+figures are in doc/design-notes/layout_int1.md and doc/design-notes/hulmod_ota1_layout.md.
+
+![Layout of hulmod_int1_sc](doc/plots/hulmod_int1_sc_layout.png)
+
+![Layout of hulmod_ota1](doc/plots/hulmod_ota1_layout.png)
 
 ## Ports
 
@@ -155,8 +167,8 @@ Run the tests (the command that CI runs):
 
 `make test` lints the sequencer, runs the unit tests of the figure scripts, builds the sequencer
 library for d_cosim, draws the layout (`make layout`, Magic in batch from the scripts in layout/),
-and runs `signoff run` on signoff/hulmod_int1.toml (the drawn first-integrator leaf: DRC, LVS,
-extraction and its capacitor-ratio row) and on signoff/hulmod.toml (every row of the
+and runs `signoff run` on signoff/hulmod_int1.toml (the two drawn first-integrator leaves: DRC,
+LVS, extraction and the capacitor-ratio row) and on signoff/hulmod.toml (every row of the
 specification, on the schematics). `make switches` runs the
 switch on-resistance bench at the corner crossings, `make crossings` runs each block's shortest
 bench once at the crossings of the ranges, and `make plots` (with matplotlib) redraws

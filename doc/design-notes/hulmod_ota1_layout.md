@@ -31,12 +31,20 @@ Each group of VDD devices is covered by one n-well rectangle, so that neighbouri
 |---|---|
 | Metal1 | guard rings, body rails, dummy gates of the pair tied to its ring |
 | Metal2 | the generator's source, drain and gate pads, grown where they are below the minimum area |
-| Metal3 | one strap a net across each device (two for a narrow single finger, one stub a contact) |
+| Metal3 | one strap a net across each device (two for a narrow single finger, one stub a contact), the pair's gate straps 1 µm longer on their own side |
 | Metal4 | vertical drops from the straps and rails to the tracks, and the supply joins |
 | Metal5 | one horizontal track a net, 0.3 µm wide on 0.6 µm slots, ports labelled at its left end |
 | TopMetal1 | top plate stubs of the capacitors |
 
-Every net has one Metal5 track, except VDD and VSS, which have one a rail height and are joined on Metal4. A net takes the free slot that keeps its drops shortest, and a B net takes the slot of its A partner where both spans leave room. Most partner nets lie on neighbouring slots (FA at 5.67 µm and FB at 6.27 µm, for example), and GSA and GSB share one slot. BA (24.87 µm) and BB (15.87 µm) are the exception. Every drop of a B device lies at the mirror position of its partner's drop.
+Every net has one Metal5 track, except VDD and VSS, which have one a rail height. The supply tracks are joined on Metal4 at two mirrored places, as far out as Metal4 is free, so that both halves see the same joins.
+
+The partner nets take their slots first, a pair at a time, and the two nets of a pair are placed as mirror images. Drops of either half stay 0.6 µm off the axis, so the tracks of a pair that only meet on the axis (OUTN and OUTP, SA and SB, GA and GB, GNA and GNB, PA and PB) share one slot. GSA and GSB, GMA and GMB share one slot as well. Four pairs cross the axis, because a chopper or a cross-coupled device in the other half sits on each: FA and FB, QA and QB, BA and BB, INP and INN. These take slots 1.2 µm apart (FA at 10.47 µm and FB at 11.67 µm), and the slot between them and the slot outside each stay empty along their spans. Each of these nets then has only its partner beside it on Metal5, at 0.9 µm.
+
+The other nets follow, TAIL first, then the rest by the number of their pins. Each takes the free slot with the least Metal4, counting the length of track that lies on another net's Metal3 strap at half weight. A drop that has to cross the input pair counts three times its length there, and no track runs over the pair between its gate straps. The clock tracks (CHOP, CHOPB, CHM, CHMB and CLR) never take a slot next to a partner net's track, and each strap of a partner net that a clock drop would cross adds 5 µm to the cost of the slot.
+
+Every drop keeps away from the drops of other nets where its strap allows, and a drop of a partner net is searched together with its partner's at the mirrored place. The gate straps of the pair reach 1 µm past its ring and GA and GB drop there, so no gate drop crosses the pair. XCGB is drawn as the mirror of XCGA, and each plate of XCL leaves in the half of its net (OUTN at -2 µm, OUTP at +2 µm).
+
+Two differences remain. The upper gate strap of the pair lies 8.2 µm above the lower one, so the GA drop is that much longer than the GB drop. QA has the VCP track two slots below it, and QB has no track at that distance. The bottom plate of XCL also loads OUTN more than the top plate loads OUTP (2.4 fF against 1.5 fF to the substrate for an 11 µm cap_cmim extracted alone in Magic), which the wiring of OUTP partly offsets.
 
 ## Ports
 
@@ -51,18 +59,25 @@ The figures come from `signoff run signoff/hulmod_int1.toml --only drc,lvs,pex -
 | DRC, kit's KLayout deck | no violation (hulmod_int1_sc also clean) |
 | LVS | 57 devices and 16 ports match |
 | area | 5785.4 µm² (hulmod_ota1.area_um2) |
-| wiring capacitance | 534.1 fF (hulmod_ota1.wiring_fF), no wire resistance |
+| wiring capacitance | 508.8 fF (hulmod_ota1.wiring_fF), no wire resistance |
 
-The eight wire loads XCW1 to XCW8 were removed from the schematic, since the extracted netlist carries the wiring. The wiring on the sensitive nodes is well above those estimates, so the extracted netlist should be simulated before the OTA's figures are taken as final. That simulation was not run. The values below are sums of Magic's capacitances on each net, from build/extracted/hulmod_ota1.spice.
+The eight wire loads XCW1 to XCW8 were removed from the schematic, since the extracted netlist carries the wiring. The wiring on the sensitive nodes is well above those estimates, so the extracted netlist should be simulated before the OTA's figures are taken as final. That simulation was not run.
 
-| net | A half (fF) | B half (fF) | former wire load (fF) |
+The values below come from build/extracted/hulmod_ota1.spice as written by `signoff extract signoff/hulmod_int1.toml hulmod_ota1`. Each is the sum of every capacitor in that netlist with a terminal on the net, a coupling capacitor counting in full on both of its nets. Partner nets must agree within 1 fF or 3 %, whichever is larger.
+
+| nets | A half (fF) | B half (fF) | former wire load (fF) |
 |---|---|---|---|
-| FA, FB | 40.0 | 43.6 | 5 |
-| SA, SB | 16.2 | 16.3 | 3 |
-| QA, QB | 38.3 | 37.8 | 3 |
-| OUTN, OUTP | 35.0 | 28.4 | 10 |
-| GA, GB | 23.1 | 21.9 | none |
-| GNA, GNB | 22.4 | 22.3 | none |
+| FA, FB | 36.2 | 36.3 | 5 |
+| SA, SB | 14.3 | 14.3 | 3 |
+| QA, QB | 37.4 | 36.5 | 3 |
+| OUTN, OUTP | 31.2 | 30.9 | 10 |
+| GA, GB | 21.0 | 20.2 | none |
+| GNA, GNB | 22.3 | 22.2 | none |
+| BA, BB | 18.0 | 18.7 | none |
+| GSA, GSB | 6.3 | 6.3 | none |
+| GMA, GMB | 6.7 | 6.7 | none |
+| PA, PB | 20.2 | 20.1 | none |
+| INP, INN | 11.7 | 11.8 | none |
 
 LVS compares sizes but not junction areas. Two devices are drawn with junctions that differ from the schematic's as, ad, ps and pd. In the interdigitated pair each device has 11.78 µm² of source area and 65.04 µm of source perimeter against the schematic's 14.105 µm² and 81.14 µm, because its sources are shared with the other device. MRL is a dogbone finger with 0.101 µm² and 1.34 µm on each side against 0.051 µm² and 0.98 µm. MPC1 and MPC2 have fingers of 9.38 µm (75.04 µm in all) because 9.375 µm is off the 5 nm grid. Every other device agrees with the schematic.
 
@@ -74,4 +89,5 @@ LVS compares sizes but not junction areas. Two devices are drawn with junctions 
 - MRL, a 0.15 µm dogbone finger under a 10 µm gate contact, had its contact Metal1 too near the gate contact (M1.b) and too small (M1.d). Its gate contact and gate via cover 80% of the gate, and its contacts get extra Metal1.
 - Short Metal4 drops were below the minimum area (M4.d), and drops of one net 0.1 µm apart left notches (M4.b, V4.b). Drops are at least 0.3 µm long, and two drops of one net are either on one line or a full spacing apart.
 - Two rail stacks of one net 0.6 µm apart gave M2.b and M3.b. A rail end within 1 µm of another one of the same net is no longer taken up.
-- A drop from the boosters to GNA found no free Metal4. The drops are now planned before anything is drawn, and a pin that finds no room moves to the front of the order for another pass (two passes at present).
+- A drop from the boosters to GNA found no free Metal4. The drops are now planned before anything is drawn, and a pin that finds no room moves to the front of the order for another pass (14 passes at present).
+- Partner nets differed by up to 6.6 fF (OUTN 35.0 fF against OUTP 28.4 fF, FA 40.0 fF against FB 43.6 fF). The supply joins were drawn in the A half only, beside the OUTN drop. XCGB was a copy of XCGA rather than its mirror. Partner tracks lay on neighbouring slots with different nets outside them (FB beside IBR), or on different rows (BA and BB), and the GA drop crossed the pair. The joins are now drawn in pairs, the capacitor stubs are mirrored, and the slots and drops are planned a pair at a time as described under Wiring.

@@ -72,7 +72,9 @@ save v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) v(CODE0) v(CODE1) v(CODE2)
 + v(xdut.sump) v(xdut.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.xint3.sump) v(xdut.xint3.sumn)
 + v(vdd_src) v(refp_src) v(refn_src) v(vcm_src) v(vcmi_src) v(IBIAS)
 + i(VVDD) i(VREFP) i(VREFN) i(VVCM) i(VVCMI)
-tran 1n 4u
+* steps are capped at 0.25 ns, because at ss, 1.08 V, -40 C a step of about 0.3 ns taken while a slice
+* was regenerating was followed by 'timestep too small' at vin = 0.3
+tran 1n 4u 0 0.25n
 rusage time
 wrdata modulator.dat v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) v(CODE0) v(CODE1) v(CODE2)
 + v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.y3p) v(xdut.y3n)

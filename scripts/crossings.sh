@@ -2,6 +2,7 @@
 # Reruns one bench, as signoff wrote it at tt, at the crossings of the specification's ranges.
 # Usage: scripts/crossings.sh BENCH [POST]   (from the project's root, after signoff sim at tt)
 # The four crossings run at once, one ngspice thread each, in build/crossings/BENCH/NAME.
+# A bench with mismatch samples is rerun from its first sample on the nominal models.
 set -euo pipefail
 bench=$1
 post=${2:-}
@@ -22,7 +23,7 @@ run_one() {
     sed -e "s/cornerMOSlv.lib mos_tt/cornerMOSlv.lib $mos/" -e "s/cornerMOShv.lib mos_tt/cornerMOShv.lib $mos/" \
         -e "s/res_typ/res_$passive/" -e "s/cap_typ/cap_$passive/" -e "s/dio_tt/$dio/" \
         -e "s/^\.temp 27$/.temp $temp/" -e "s/^\.param vdd=1\.2$/.param vdd=$vdd/" \
-        -e "s/^\* run at tt.*/* crossing $name: $mos, $vdd V, $temp C, $passive passives/" \
+        -e "s/_mismatch$//" -e "s/^\* run at tt.*/* crossing $name: $mos, $vdd V, $temp C, $passive passives/" \
         "$source_dir"/run.sp > "$dir"/run.sp
     sed -i "s/\.lib \(.*\)cornerRES.lib res_typ$/.lib \1cornerRES.lib res_$passive/" "$dir"/run.sp
     if ! (cd "$dir" && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1); then

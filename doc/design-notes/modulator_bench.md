@@ -1,0 +1,17 @@
+# Whole-modulator bench
+
+benches/modulator.sp runs hulmod on transistors for 4 us (160 master cycles) from a 100 ns supply ramp, with a DC input behind 100 ohm per side and the sequencer in d_cosim. scripts/modulator_figures.py reads the codes, the integrator outputs and the summing nodes from it. The deck carries three numerical settings of its own.
+
+| setting | value | reason |
+|---|---|---|
+| xtrtol | 7 | XSPICE would otherwise cut trtol to 1, which more than doubled the run time |
+| rshunt | 1e12 | floating capacitor islands stalled the supply ramp at slow and fast, vin = 0.3 |
+| largest step | 0.25 ns | a long step taken while a slice regenerates ended the cold run (below) |
+
+## Step limit
+
+At cold (ss, 1.08 V, -40 C) with vin = 0.3, the run stopped with 'timestep too small' at 3.308 us, 7.7 ns into a cycle (clean-clone run of commit 97dbd94, schematic). The same deck with trapezoidal integration stopped in the same way at 1.433 us, which made a short reproduction. Saving the flash there showed slice 5 close to metastable after the CLK rise: its StrongARM outputs were 3 mV apart 0.85 ns after the rise and 51 mV apart 1.66 ns after it, growing with a time constant of about 0.19 ns. The simulator had taken steps of 0.15 to 0.29 ns through that growth. From the last accepted point no step converged down to 1e-21 s, and every ladder resistor reported a voltage beyond its model's range in the rejected attempts, so the Newton iterations diverged. More iterations (itl4 = 40 and 100), a larger gmin (1e-10) and the sparse solver in place of KLU stopped at the same instant with the same number of points. Bridge delays of 50 ps, reltol = 5e-4, xtrtol of 1 or 3, rshunt = 1e10 and a 0.5 ns step limit each ran through, but only by moving the trajectory.
+
+The bench now limits every step to 0.25 ns, below the steps taken in the regeneration above. With it all twelve whole-modulator runs (tt, slow, cold and fast at vin = -0.3, 0 and 0.3) ran to the end (signoff sim runs in build/ver_cs and build/ver_tf, schematic, OTA1 without its estimated wire loads). The runs at cold took 39,300 to 39,700 points against 32,100 to 34,400 before, about a fifth more time.
+
+The mechanism is not fully shown: a single accepted point from which no step converges means that the last solution or a device evaluation at it is unusable, and this was not traced to one device. A slice that is close to metastable is an ordinary event in the loop, so the step limit stays in the bench.

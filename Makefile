@@ -4,7 +4,7 @@ ANALOG  := signoff/hulmod_int1.toml
 COSIM   := build/cosim/hulmod_seq_cosim.so
 RTL     := rtl/hulmod_seq.sv rtl/hulmod_seq_cosim.v
 
-.PHONY: all cosim lint test unit signoff modulator switches plots layout crossings clean
+.PHONY: all cosim lint test unit signoff modulator switches plots results layout crossings clean
 
 all: cosim
 
@@ -51,7 +51,11 @@ switches:
 # needs matplotlib and a finished signoff run
 plots:
 	python3 scripts/plot_modulator.py build/signoff/hulmod/spec/modulator/tt_vin_0.3 doc/plots/modulator_tt.png \
-		"hulmod at tt, vin = 0.3 V, schematic (signoff run, modulator bench)"
+		"hulmod at tt, vin = 0.3 V, first integrator extracted (signoff run, modulator bench)"
+
+# the README's results table, from the last signoff run
+results:
+	python3 scripts/results_table.py build/signoff/hulmod/report.json
 
 # Magic writes each generated device cell beside the top cell, so it runs in build/layout.
 # It exits 0 after a script error, so the log and the GDS decide.

@@ -86,7 +86,9 @@ csrv gq 0 1
 bgsv gsv 0 v = v(gib) + 5*((v(gop)+v(gon))/2 - v(vcm))
 lgsv gsv gco 1e9
 .nodeset v(gco)=0.37 v(xg.fa)=0.25 v(xg.fb)=0.25 v(xg.ibr)=0.25 v(xg.gna)=0.55 v(xg.gnb)=0.55
-.nodeset v(xg.gsa)=0.75 v(xg.gsb)=0.75 v(gop)=0.6 v(gon)=0.6 v(gib)=0.37
+* the outputs start where the servo holds them: without it the operating point at a swing of 0.4 V
+* failed at ss, 1.08 V, -40 C on the drawn OTA, and the transient fallback ran for over 30 minutes
+.nodeset v(xg.gsa)=0.75 v(xg.gsb)=0.75 v(gop)={0.6+swing/2} v(gon)={0.6-swing/2} v(gib)=0.37
 
 .control
 set num_threads=1

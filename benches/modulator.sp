@@ -72,9 +72,10 @@ save v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) v(CODE0) v(CODE1) v(CODE2)
 + v(xdut.sump) v(xdut.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.xint3.sump) v(xdut.xint3.sumn)
 + v(vdd_src) v(refp_src) v(refn_src) v(vcm_src) v(vcmi_src) v(IBIAS)
 + i(VVDD) i(VREFP) i(VREFN) i(VVCM) i(VVCMI)
-* steps are capped at 0.25 ns, because at ss, 1.08 V, -40 C a step of about 0.3 ns taken while a slice
-* was regenerating was followed by 'timestep too small' at vin = 0.3
-tran 1n 4u 0 0.25n
+* steps are capped at 0.1 ns, because at ss, 1.08 V, -40 C, vin = 0.3, steps of 0.15 to 0.29 ns taken
+* while a slice regenerated were followed by 'timestep too small' (0.25 ns still failed with the drawn
+* first integrator)
+tran 1n 4u 0 0.1n
 rusage time
 wrdata modulator.dat v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) v(CODE0) v(CODE1) v(CODE2)
 + v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.y3p) v(xdut.y3n)

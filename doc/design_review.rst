@@ -277,3 +277,47 @@ block at a time on the schematic outside the signoff configuration before it was
        its dependence on the previous code, the first places to look.
      - ``int1_loop`` figures ``packet_dependence_pct`` and ``dac_memory_pct``; the transistor
        validation against the model is not built yet
+   * - R11
+     - With the drawn first integrator simulated, the noise figures put every extracted OTA1
+       device in the unchopped group, because the extracted netlist does not keep the
+       schematic's names, and the residual read 37.7 to 48.2 uV against 8 uV.
+     - serious
+     - scripts/noise_figures.py finds each extracted device in the schematic by its model, its
+       gate, drain and source nets and its length, leaves dummies out, and fails on a device it
+       cannot place. On the drawn OTA the residual is 0.35 uV at tt, 0.43 uV at slow and
+       0.39 uV at cold (.noise estimates, doc/design-notes/int1_extracted.md).
+     - ``int1_flicker_residual`` row; tests/test_noise_figures.py
+   * - R12
+     - On the drawn OTA, int1_ac's operating point with the outputs held 0.4 V apart failed at
+       cold and ngspice's transient fallback ran past signoff's time-out, so no int1_ac row had a
+       figure at cold; the whole modulator at cold with vin = 0.3 stopped with 'timestep too
+       small' at 3.532 us despite the 0.25 ns step limit, in a step where a late slice decision
+       and the chopper's change fell together.
+     - serious
+     - int1_ac starts the outputs from a .nodeset at the servo's level; the whole-modulator bench
+       limits its steps to 0.1 ns (doc/design-notes/modulator_bench.md).
+     - ``int1_gain``, ``int1_pm``, ``int1_cm_pm``, ``int1_pm_phases`` and every whole-modulator
+       row at cold
+   * - R13
+     - The drawn first integrator delivers 1 to 2 % less of the DAC packet than its schematic at
+       tt and splits it by chopper state, positions 0 and 2 about 1 % under 1 and 3, so the
+       spread over the frame is 1.0 to 1.3 % at every corner against 0.23 to 0.50 % on the
+       schematic and 0.1 % of the row.
+     - serious
+     - None yet. Retiming the chopper to the PH2F fall did not change the split (third recorded
+       attempt); the mechanism in the layout is not found, and the row stays in the pending list.
+     - ``int1_fraction_spread`` row (int1_loop on the extracted netlist)
+   * - R14
+     - int1_loop's code and packet tables both have an even period, so positions 0 and 2 of the
+       frame (one chopper state) meet only the odd codes and positive packets, and positions 1
+       and 3 only the even codes and negative packets. The per-position fractions therefore mix
+       the position with the code and the packet's sign. A scratch copy of the tt deck (drawn
+       first integrator) with codes 2 to 6 in a period of seven cycles and packets in a period of
+       five gave a spread of 0.679 % against 0.9995 %, bank fractions 0.9869, 0.9825, 0.9864 and
+       0.9832, DAC fractions 0.9675, 0.9621, 0.9687 and 0.9681, and a packet dependence of
+       +0.296 % against -0.685 %.
+     - moderate
+     - None yet: the bench keeps its tables, whose comments now say what they cover, and the
+       spread row stays in the pending list. The tables are to be decorrelated from the frame,
+       with the fit's terms checked on a known loop, before the figures feed the model.
+     - ``int1_fraction_spread`` row

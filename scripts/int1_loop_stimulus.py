@@ -18,7 +18,11 @@ AMPLITUDES = (0.02, 0.17, 0.06, 0.11, 0.14)
 
 
 def code(cycle):
-    """Codes 1 to 6 in a period of six cycles, so every bank meets every code and every previous code."""
+    """Codes 1 to 6 in a period of six cycles, so every code follows every other code.
+
+    Odd codes fall on even steps, so each bank (and each chopper state) meets the three codes of
+    one parity only, together with packets of one sign.
+    """
     if cycle < FIRST_ACTIVE:
         return 3 + cycle % 2
     return 1 + (5 * (cycle - FIRST_ACTIVE) + 2) % 6

@@ -99,23 +99,90 @@ def contributions(table):
     return devices
 
 
-def group_of(device):
+def subckt_devices(path, cell):
+    """MOSFETs of one subcircuit of a netlist: instance, drain, gate, source, model and length."""
+    if not os.path.isfile(path):
+        raise FigureError(f"no netlist at {path}")
+    lines = []
+    for line in open(path):
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    devices, inside = [], False
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+        elif words[0] == ".ends" and inside:
+            return devices
+        elif inside and words[0].startswith("x") and len(words) > 5 and words[5].startswith("sg13_"):
+            params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            if "l" not in params:
+                raise FigureError(f"{path}: {words[0]} of {cell} has no length")
+            devices.append((words[0], words[1], words[2], words[3], words[5], params["l"]))
+    raise FigureError(f"{path} holds no complete subcircuit {cell}")
+
+
+def signature(device):
+    _, drain, gate, source, model, length = device
+    return model, gate, frozenset((drain, source)), length
+
+
+def schematic_names(netlist, schematic, cell="hulmod_ota1"):
+    """The schematic instance of every MOSFET of cell as the run's netlist holds it.
+
+    A schematic netlist keeps its own names. An extracted one names its devices anew and may
+    split a device into fingers, so each is found by its model, gate, drain and source nets and
+    length, which are unique in the schematic. A device whose drain is its source (a dummy) maps
+    to None; any other device that the schematic does not hold is an error.
+    """
+    drawn = subckt_devices(netlist, cell)
+    reference = subckt_devices(schematic, cell)
+    names = {device[0] for device in reference}
+    if {device[0] for device in drawn} <= names:
+        return {device[0]: device[0] for device in drawn}
+    by_signature = {}
+    for device in reference:
+        key = signature(device)
+        if key in by_signature:
+            raise FigureError(f"{by_signature[key]} and {device[0]} of the schematic share their nets")
+        by_signature[key] = device[0]
+    result = {}
+    for device in drawn:
+        key = signature(device)
+        if key in by_signature:
+            result[device[0]] = by_signature[key]
+        elif device[1] == device[3]:
+            result[device[0]] = None
+        else:
+            raise FigureError(f"{netlist}: {device[0]} of {cell} matches no schematic device")
+    return result
+
+
+def group_of(device, names=None):
     parts = device.split(".")
     if parts[0] != OTA:
         return NETWORK, False
+    instance = parts[1] if len(parts) > 1 else ""
+    if names is not None and "sg13_lv_" in parts[-1]:
+        if instance not in names:
+            raise FigureError(f"{device} is not a MOSFET of the OTA netlist")
+        instance = names[instance]
     for name, members, chopped in GROUPS:
-        if len(parts) > 1 and parts[1] in members:
+        if instance in members:
             return name, chopped
     return OTHER_OTA, False
 
 
-def split(devices):
+def split(devices, names=None):
     """Flicker and white power of each group, and whether it is chopped."""
     groups = {name: {"flicker": 0.0, "white": 0.0, "chopped": chopped} for name, _, chopped in GROUPS}
     groups[OTHER_OTA] = {"flicker": 0.0, "white": 0.0, "chopped": False}
     groups[NETWORK] = {"flicker": 0.0, "white": 0.0, "chopped": False}
     for device, entry in devices.items():
-        group = groups[group_of(device)[0]]
+        group = groups[group_of(device, names)[0]]
         group["flicker"] += entry["flicker"]
         group["white"] += entry["white"]
     return groups
@@ -181,9 +248,13 @@ def figures(band, wide, bank, dac, plate, temperature):
     return result
 
 
+SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "hulmod_ota1.spice")
+
+
 def main(folder):
-    band = split(contributions(read_raw(os.path.join(folder, "int1_noise_band.raw"))))
-    wide = split(contributions(read_raw(os.path.join(folder, "int1_noise_wide.raw"))))
+    names = schematic_names(os.path.join(folder, "cells.spice"), SCHEMATIC)
+    band = split(contributions(read_raw(os.path.join(folder, "int1_noise_band.raw"))), names)
+    wide = split(contributions(read_raw(os.path.join(folder, "int1_noise_wide.raw"))), names)
     bank, dac, plate, temperature = read_meter(os.path.join(folder, "int1_noise.txt"))
     result = figures(band, wide, bank, dac, plate, temperature)
 

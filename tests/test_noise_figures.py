@@ -154,3 +154,63 @@ def test_missing_ota_white_noise_fails(tmp_path):
     write(tmp_path, band=raw_text(band))
     with pytest.raises(nf.FigureError):
         figures(tmp_path)
+
+
+SCHEMATIC = """* two devices of an OTA
+.subckt hulmod_ota1 INP INN VDD VSS
+XM1 FA GA TAIL TAIL sg13_lv_pmos w=54u l=0.4u ng=18 $ the pair
+XMS1 FA VCTL VSS VSS sg13_lv_nmos w=4u l=2u
++ ng=1
+XCL OUTP OUTN cap_cmim w=11u l=11u
+.ends hulmod_ota1
+"""
+
+EXTRACTED = """* hulmod_ota1, extracted
+.subckt hulmod_ota1 INP INN VDD VSS
+X0 tail ga fa tail sg13_lv_pmos w=3u l=0.4u
+X1 fa ga tail tail sg13_lv_pmos w=3u l=0.4u
+X2 VSS VCTL fa VSS sg13_lv_nmos w=4u l=2u
+X3 tail VDD tail tail sg13_lv_pmos w=3u l=0.4u
+X4 OUTP OUTN cap_cmim w=11u l=11u
+.ends
+"""
+
+
+def test_schematic_keeps_its_names(tmp_path):
+    (tmp_path / "s.spice").write_text(SCHEMATIC)
+    names = nf.schematic_names(str(tmp_path / "s.spice"), str(tmp_path / "s.spice"))
+    assert names == {"xm1": "xm1", "xms1": "xms1"}
+
+
+def test_extracted_fingers_and_dummy(tmp_path):
+    (tmp_path / "s.spice").write_text(SCHEMATIC)
+    (tmp_path / "e.spice").write_text(EXTRACTED)
+    names = nf.schematic_names(str(tmp_path / "e.spice"), str(tmp_path / "s.spice"))
+    # fingers in either orientation find the pair, the sink is found with drain and source swapped
+    assert names == {"x0": "xm1", "x1": "xm1", "x2": "xms1", "x3": None}
+    assert nf.group_of("xota.x0.nsg13_lv_pmos", names) == ("input pair", True)
+    assert nf.group_of("xota.x2.nsg13_lv_nmos", names) == ("sinks", True)
+    assert nf.group_of("xota.x3.nsg13_lv_pmos", names) == (nf.OTHER_OTA, False)
+    assert nf.group_of("xota.x4.r1", names) == (nf.OTHER_OTA, False)
+    with pytest.raises(nf.FigureError):
+        nf.group_of("xota.x9.nsg13_lv_nmos", names)
+
+
+def test_unknown_extracted_device_fails(tmp_path):
+    (tmp_path / "s.spice").write_text(SCHEMATIC)
+    (tmp_path / "e.spice").write_text(EXTRACTED.replace("X2 VSS VCTL fa", "X2 VSS VCTL fb"))
+    with pytest.raises(nf.FigureError):
+        nf.schematic_names(str(tmp_path / "e.spice"), str(tmp_path / "s.spice"))
+    # a different length is a different device
+    (tmp_path / "e.spice").write_text(EXTRACTED.replace("w=4u l=2u", "w=4u l=1u"))
+    with pytest.raises(nf.FigureError):
+        nf.schematic_names(str(tmp_path / "e.spice"), str(tmp_path / "s.spice"))
+
+
+def test_missing_or_incomplete_netlist_fails(tmp_path):
+    (tmp_path / "s.spice").write_text(SCHEMATIC)
+    with pytest.raises(nf.FigureError):
+        nf.schematic_names(str(tmp_path / "none.spice"), str(tmp_path / "s.spice"))
+    (tmp_path / "e.spice").write_text(EXTRACTED.replace(".ends", ""))
+    with pytest.raises(nf.FigureError):
+        nf.schematic_names(str(tmp_path / "e.spice"), str(tmp_path / "s.spice"))

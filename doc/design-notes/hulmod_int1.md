@@ -105,9 +105,12 @@ new one.
 int1_loop runs hulmod_int1 with the DAC, hulmod_int2 and hulmod_flash as load through hulmod_drivers,
 with the banks rotating and the chopper toggling as the sequencer drives them, for 96 cycles at
 reltol 1e-4. The input and the DAC code follow tables written by scripts/int1_loop_stimulus.py:
-codes 1 to 6 in a period of six cycles, so every bank meets every code and every previous code, and
-a net packet that alternates in sign with amplitudes from 0.02 to 0.17 V, so y1 stays within its
-swing. scripts/int1_loop_figures.py fits every step of y1, held just before the PH1F fall, against
+codes 1 to 6 in a period of six cycles, so that every code follows every other code, and a net
+packet that alternates in sign with amplitudes from 0.02 to 0.17 V, so y1 stays within its swing.
+Both tables have an even period, so positions 0 and 2 of the frame (one chopper state) meet only
+the odd codes and positive packets, and positions 1 and 3 only the even codes and negative packets:
+the per-position fractions, and their spread, mix the position with the code and the sign of the
+packet (design review, R14). scripts/int1_loop_figures.py fits every step of y1, held just before the PH1F fall, against
 a_k u - b_k d + o_k - leak y1 + g (u - d)^3 + m d_previous, with k the position in the frame, and
 prints the bank and DAC fractions of each position, their spread, the cubic term at the largest
 packet, the dependence on the previous code, the leak, and y1 at the comparators' decision against
@@ -126,8 +129,13 @@ The table is the second attempt, on the present OTA1 (sinks, sources and booster
 first run (OTA1 of the previous landing, schematic) gave a spread of 0.205 %, with the two chopper
 states apart: bank fractions 0.9962 and 0.9966 in one state, 0.9955 and 0.9951 in the other. The
 second keeps the same pattern, positions 0 and 2 against 1 and 3, in the bank and in the DAC
-fractions, and its fractions are about 0.5 % lower. The cause is not found yet, and the row stays
-open with both records.
+fractions, and its fractions are about 0.5 % lower. A third attempt retimed CHOP with a flip-flop to the PH2F
+fall, when the summing nodes sit settled, so that the chopper no longer swaps at the CLK rise while
+y1 recovers: with the drawn first integrator the spread at tt went from 0.9995 % to 1.203 %, and
+the split of the DAC fractions by chopper state stayed (scratch signoff sim at tt), so the change
+was not kept. On the drawn layout the spread is 1.0 to 1.3 % at every corner
+(doc/design-notes/int1_extracted.md). The cause is not found, and the row stays open with the
+three records.
 
 The first bootstrapped track switch (5 µm, capacitor bottom following the bottom plate, no XMkS15) sampled with HD3 at -74.7 dBc at tt in a scratch run of the tracking_distortion deck, against -146.5 dBc read before the gate opened. At turn-off the pull-down drained the boost capacitor through XMkS10, and the follower dragged the floating bottom plate down with it (by 0.15 V at tt and 0.36 V at ss, 1.08 V and -40 °C), and the held top plate with it below ground. At ss, 1.08 V and -40 °C the floating capacitor bottom also fell to -0.4 V at every track edge (while TRKBk had fallen and the gate was not yet up), and that put 353 mV over VDD on the devices of K. XMkS11 now returns the capacitor bottom to the input, whose source impedance absorbs the drag, and XMkS15 holds it on the plate during the edge.
 

@@ -67,6 +67,8 @@ int1_noise runs .noise on OTA1 in its integrating configuration (bank 0 and the 
 
 The thermal figure adds the kT/C noise of the bank and the DAC capacitance switched onto a summing node, in both phases and on both sides, and OTA1's white noise over its noise bandwidth, sampled once a master cycle; the SNDR estimate adds 10 µV of quantization noise (ideal behavioural loop at -6 dBFS), 9 µV of distortion and the residual to it. At slow it leaves 1.4 dB over the 72 dB of the sndr row.
 
+On the drawn OTA (extracted netlist, doc/design-notes/int1_extracted.md) the groups and the white density are the same to the digits above, the noise bandwidth falls to 75, 56 and 76 MHz at tt, slow and cold, the residual reads 0.35, 0.43 and 0.39 µV and the SNDR estimate 73.9, 73.4 and 75.2 dB.
+
 ## Design failures
 
 Figures in this section come from earlier versions of the cell, simulated on the schematic at the corner named, in the benches named or in scratch runs outside the signoff configuration.

@@ -61,7 +61,7 @@ The figures come from `signoff run signoff/hulmod_int1.toml --only drc,lvs,pex -
 | area | 5785.4 µm² (hulmod_ota1.area_um2) |
 | wiring capacitance | 508.8 fF (hulmod_ota1.wiring_fF), no wire resistance |
 
-The eight wire loads XCW1 to XCW8 were removed from the schematic, since the extracted netlist carries the wiring. The wiring on the sensitive nodes is well above those estimates, so the extracted netlist should be simulated before the OTA's figures are taken as final. That simulation was not run.
+The eight wire loads XCW1 to XCW8 were removed from the schematic, since the extracted netlist carries the wiring. The wiring on the sensitive nodes is well above those estimates, and signoff/hulmod.toml now simulates the extracted netlist in every bench that holds the OTA; doc/design-notes/int1_extracted.md gives its figures beside the schematic's.
 
 The values below come from build/extracted/hulmod_ota1.spice as written by `signoff extract signoff/hulmod_int1.toml hulmod_ota1`. Each is the sum of every capacitor in that netlist with a terminal on the net, a coupling capacitor counting in full on both of its nets. Partner nets must agree within 1 fF or 3 %, whichever is larger.
 

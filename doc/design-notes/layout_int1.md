@@ -107,7 +107,7 @@ Net capacitances from `signoff extract` (build/extracted/hulmod_int1_sc.spice, e
 
 The summing node carries 57 fF of wiring, against the 15 fF wire load that the schematic assumed, mostly to its grounded shields. The input carries 52 fF against the assumed 20 fF. The input tracks couple to VCMI equally on both halves, so that charge is common-mode. The boost capacitor drives the 8.4 fF of wiring on G besides the gates, and 6.0 fF on its top plate takes from its charge as well.
 
-signoff/hulmod.toml simulated the extracted leaf in every bench for one landing attempt (a [[cell]] entry for hulmod_int1_sc); it simulates the schematic again, because the whole modulator stopped with 'timestep too small' at fast with the extracted leaf. With the extracted leaf and the previous OTA1, `signoff sim signoff/hulmod.toml int1_step --corner tt` gives 17.95 ns for the first integrator to settle to 0.05 % after its 0.4 V step (extracted hulmod_int1_sc, schematic hulmod_ota1 and the other blocks). The run.sp of that run with the schematic of hulmod_int1_sc in place of the extracted netlist, run by hand in ngspice, gives 25.28 ns. The extracted run starts its step from -1.4 mV instead of 0 V.
+signoff/hulmod.toml simulates the extracted netlists of both drawn leaves in every bench that holds the first integrator; doc/design-notes/int1_extracted.md compares their figures with the schematic's. An earlier landing attempt that simulated this leaf alone extracted stopped the whole modulator with 'timestep too small' at fast; with both leaves drawn the cold run at vin = 0.3 stopped in the same way, and the whole-modulator bench now limits its steps to 0.1 ns (doc/design-notes/modulator_bench.md).
 
 ## Commands
 

@@ -98,10 +98,10 @@ mean code over cycles 33 to 160 is 5.250, the ideal.
 
 One whole-modulator run (one corner, one input, 4 us) holds 533 sg13_lv MOSFETs in the schematic
 blocks and the extracted first integrator besides the standard cells, and its steps are capped at
-0.1 ns. In the run of the table the twelve took 1107 to 1523 s of ngspice analysis time each on
-one thread, eight at a time, against the 480 s of the budget. The last completed clean-clone run
-of `bash .ci/run`, on the previous landing with the first integrator on its schematic and a
-0.25 ns cap, took 4671 s.
+0.1 ns. In the clean-clone run of `bash .ci/run` on commit 8c18350 (empty HOME, ../shared beside it, eight
+cores) the twelve took 1256 to 1367 s of ngspice analysis time each on one thread, eight at a time
+(1365 s at tt with vin = 0.3), against the 480 s of the budget, and the whole of `bash .ci/run`
+took 3902 s.
 
 ## Blocks
 

@@ -4,7 +4,7 @@ ANALOG  := signoff/hulmod_int1.toml
 COSIM   := build/cosim/hulmod_seq_cosim.so
 RTL     := rtl/hulmod_seq.sv rtl/hulmod_seq_cosim.v
 
-.PHONY: all cosim lint test unit signoff modulator switches plots results layout crossings clean
+.PHONY: all cosim lint test unit signoff modulator model switches plots results layout crossings clean
 
 all: cosim
 
@@ -30,10 +30,14 @@ signoff: cosim layout
 
 test: lint unit signoff
 
-# signoff sim exits non-zero while the model row has no figure, so the run's own output decides
 modulator: cosim
-	-$(SIGNOFF) sim $(CONFIG) modulator --corner tt --at vin=0.3
+	$(SIGNOFF) sim $(CONFIG) modulator --corner tt --at vin=0.3
 	cat build/signoff/hulmod.sim.modulator/spec/modulator/tt_vin_0.3/post.log
+
+# the model bench at one corner, its block decks included
+CORNER ?= tt
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 switches:
 	@for setting in "ss_cold mos_ss -40" "ss_hot mos_ss 105" "ff_hot mos_ff 105"; do \
@@ -48,10 +52,15 @@ switches:
 		echo "$$1 ($$2, 1.08 V, $$3 C)"; grep "_ohm = " $$dir/run.log; \
 	done
 
-# needs matplotlib and a finished signoff run
+# needs matplotlib and a finished signoff run; slow is the model's worst corner
 plots:
 	python3 scripts/plot_modulator.py build/signoff/hulmod/spec/modulator/tt_vin_0.3 doc/plots/modulator_tt.png \
 		"hulmod at tt, vin = 0.3 V, first integrator extracted (signoff run, modulator bench)"
+	@for corner in tt slow; do \
+		python3 scripts/plot_model.py build/signoff/hulmod/spec/model/$$corner doc/plots/model_spectrum_$$corner.png \
+			doc/plots/model_sndr_$$corner.png "model at $$corner, first integrator extracted (signoff run, model bench)" \
+			|| exit 1; \
+	done
 
 # the README's results table, from the last signoff run
 results:

@@ -77,7 +77,11 @@ else
 end
 let step_v = vfinal - vstart
 let cm_mv = 1000 * (0.5 * (v(outp)[length(vout) - 1] + v(outn)[length(vout) - 1]) - 0.6)
+* integrator gain delivered within the 11.4 ns of PH2F, for the model
+meas tran vph2f find vout at=424.4n
+let ph2f_gain = (vph2f - vstart) / 1.6
 echo "step_v = $&step_v"
+echo "ph2f_gain = $&ph2f_gain"
 echo "cm_error_mv = $&cm_mv"
 .endc
 .end

@@ -317,7 +317,26 @@ block at a time on the schematic outside the signoff configuration before it was
        0.9832, DAC fractions 0.9675, 0.9621, 0.9687 and 0.9681, and a packet dependence of
        +0.296 % against -0.685 %.
      - moderate
-     - None yet: the bench keeps its tables, whose comments now say what they cover, and the
-       spread row stays in the pending list. The tables are to be decorrelated from the frame,
-       with the fit's terms checked on a known loop, before the figures feed the model.
+     - The tables now have periods of seven (codes 2 to 6) and five (packets), both prime to the
+       frame, and tests/test_int1_loop_figures.py checks the fit on a known loop with them. The
+       spread is 0.61 to 1.01 % over the corners, still in the pending list.
      - ``int1_fraction_spread`` row
+   * - R15
+     - The model, with its parameters from the block decks and the first integrator extracted,
+       reads 70.5 dB at slow and 70.9 dB at fast at -6 dBFS, and 73.7 to 75.3 dB with every noise
+       source off against 87 dB for the ideal loop. An ideal loop given only the per-position
+       fractions of int1_loop reads 74.6 to 78.2 dB: the difference between the chopper states
+       modulates the DAC and the bank by fs/2 and folds quantization noise into the band. At fast
+       the packet dependence (0.64 %) costs another 8 dB of the noiseless figure.
+     - serious
+     - None yet. The split between the chopper states and the packet dependence of the drawn
+       first integrator are to be found and repaired; the model carries both.
+     - ``sndr`` row (model bench), ``int1_fraction_spread`` row
+   * - R16
+     - After reset the sequencer holds its count at 0 for the two cycles of its synchroniser and
+       does not see a PH1S at those rises. In the first frame after release, banks 1 and 2 are
+       released in positions 2 and 3 and CHOP is in the opposite state until the next PH1S.
+     - minor
+     - None yet. The first frame ends long before the 32 start-up cycles, so no figure moves; the
+       count is to follow PH1S while the synchroniser still holds SEL at 0000.
+     - ``sequencer_bench`` row (sequencer_tb accepts the first frame and says so)

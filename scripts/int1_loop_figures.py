@@ -52,7 +52,8 @@ def fit(u, d, previous_d, position, y1):
     """Least-squares fit of every step of y1 against the loop equation of the first integrator.
 
     step = a_k u - b_k d + o_k - leak y1_before + g (u - d)^3 + m d_before, with k the position in the
-    frame. Returns the bank and DAC fractions per position, leak, g, m and the rms residual.
+    frame. Returns the bank and DAC fractions and the offsets per position, leak, g, m and the rms
+    residual.
     """
     step = np.diff(y1)
     before = y1[:-1]
@@ -70,8 +71,9 @@ def fit(u, d, previous_d, position, y1):
     residual = step - matrix @ solution
     bank = solution[0:3 * POSITIONS:3]
     dac = solution[1:3 * POSITIONS:3]
+    offset = solution[2:3 * POSITIONS:3]
     leak, cubic, memory = solution[3 * POSITIONS:]
-    return bank, dac, leak, cubic, memory, np.sqrt(np.mean(residual ** 2))
+    return bank, dac, offset, leak, cubic, memory, np.sqrt(np.mean(residual ** 2))
 
 
 def spread_pct(bank, dac):
@@ -82,10 +84,11 @@ def spread_pct(bank, dac):
 def main(folder):
     columns = load(os.path.join(folder, "int1_loop.dat"))
     u, d, previous_d, position, y1, decided = record(columns)
-    bank, dac, leak, cubic, memory, residual = fit(u, d, previous_d, position, y1)
+    bank, dac, offset, leak, cubic, memory, residual = fit(u, d, previous_d, position, y1)
     for k in range(POSITIONS):
         print(f"bank_fraction_{k} = {bank[k]:.5f}")
         print(f"dac_fraction_{k} = {dac[k]:.5f}")
+        print(f"step_offset_{k}_mv = {offset[k] * 1e3:.4f}")
     print(f"fraction_spread_pct = {spread_pct(bank, dac):.4f}")
     print(f"packet_dependence_pct = {100 * cubic * LARGEST_PACKET ** 2 / np.mean(bank):.4f}")
     print(f"dac_memory_pct = {100 * memory / np.mean(dac):.4f}")

@@ -14,18 +14,16 @@ VCM = 0.6
 EDGE = 100e-12
 INPUT_CHANGE = 13e-9   # after the PH1FD fall of the sampling bank
 CODE_CHANGE = 7e-9     # after the CLK rise, where the latches settle
-AMPLITUDES = (0.02, 0.17, 0.06, 0.11, 0.14)
+# periods of seven and five cycles, both prime to the frame of four, so that every position of the
+# frame and both chopper states meet every code and packets of both signs
+CODES = (2, 5, 3, 6, 4, 2, 5)
+PACKETS = (0.17, -0.14, 0.06, -0.11, 0.02)
 
 
 def code(cycle):
-    """Codes 1 to 6 in a period of six cycles, so every code follows every other code.
-
-    Odd codes fall on even steps, so each bank (and each chopper state) meets the three codes of
-    one parity only, together with packets of one sign.
-    """
     if cycle < FIRST_ACTIVE:
         return 3 + cycle % 2
-    return 1 + (5 * (cycle - FIRST_ACTIVE) + 2) % 6
+    return CODES[(cycle - FIRST_ACTIVE) % len(CODES)]
 
 
 def feedback(value):
@@ -33,11 +31,10 @@ def feedback(value):
 
 
 def packet(cycle):
-    """Net packet in volts at the input, alternating in sign so that y1 stays within its swing."""
+    """Net packet in volts at the input; each period sums to zero, so that y1 stays within its swing."""
     if cycle < FIRST_ACTIVE:
         return 0.0
-    step = cycle - FIRST_ACTIVE
-    return (1 if step % 2 == 0 else -1) * AMPLITUDES[step % len(AMPLITUDES)]
+    return PACKETS[(cycle - FIRST_ACTIVE) % len(PACKETS)]
 
 
 def differential_input(cycle):

@@ -5,6 +5,12 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import model_bench  # noqa: E402
+import model_parameters  # noqa: E402
+import spectrum  # noqa: E402
+
 PERIOD = 25e-9
 SAMPLE_OFFSET = 23e-9   # CODE is registered on the CLK fall at 18.75 ns
 FIRST_CYCLE = 33
@@ -19,6 +25,7 @@ GAINS = (1.0, 0.5, 0.25)
 # leak per cycle, c / A, from the open-loop gains that int1_ac and int2_ac print at tt
 # (68.6 dB for OTA1 and 40.6 dB for OTA2, schematic)
 LEAKS = (1.0 / 2700, 0.5 / 107, 0.25 / 107)
+RESET_CYCLES = 8
 STARTUP_FIRST = 4
 STARTUP_LAST = 32
 
@@ -207,11 +214,31 @@ def main(folder):
     print(f"power_mw = {power_mw(columns, start, stop):.5f}")
     print(f"y1_decision_weight = {decision_weight(held[0], decided[0]):.5f}")
     print(f"state_error_pct = {state_error_pct(held, values, vin, LEAKS):.3f}")
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        model = model_mean_code(folder, vin)
+        print(f"model mean code {model:.5f} over the same cycles, noise sources off")
+        print(f"model_error_pct = {abs(model - mean) / LEVELS * 100:.6f}")
+
+
+def model_mean_code(folder, vin):
+    """Mean code of the model at vin over the cycles of the transistor run, its loop from the block decks.
+
+    The decks run at the corner of this run, with its header and netlist. Only the loop's fractions,
+    gains and leaks bear on a mean code, and the transistors are silent in transient, so the
+    noise, sampler and comparator decks are not run and the noise sources are off.
+    """
+    blocks = os.path.join(folder, "model")
+    header = model_parameters.header_from_run(os.path.join(folder, "run.sp"))
+    parameters = model_parameters.measure(blocks, header, os.path.join(folder, "cells.spice"),
+                                          float(os.environ.get("SIGNOFF_TEMP", "27")), full=False)
+    binary = model_bench.build(blocks)
+    codes = model_bench.run_model(binary, blocks, "dc", parameters, offset=vin, cycles=LAST_CYCLE - RESET_CYCLES)
+    return codes[FIRST_CYCLE - RESET_CYCLES - 1:].mean()
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    except FigureError as error:
+    except (FigureError, model_parameters.ParameterError, model_bench.BenchError, spectrum.SpectrumError) as error:
         print(f"modulator figures: {error}", file=sys.stderr)
         sys.exit(1)

@@ -66,6 +66,7 @@ def test_known_fractions_leak_and_weight(tmp_path, capsys):
     for k in range(4):
         assert values[f"bank_fraction_{k}"] == pytest.approx(BANK[k], abs=2e-5)
         assert values[f"dac_fraction_{k}"] == pytest.approx(DAC[k], abs=2e-5)
+        assert values[f"step_offset_{k}_mv"] == pytest.approx((0.1, -0.1, 0.2, 0.0)[k], abs=2e-3)
     assert values["fraction_spread_pct"] == pytest.approx(100 * 0.002 / np.mean(BANK), abs=0.005)
     assert values["leak_per_cycle"] == pytest.approx(0.003, abs=2e-5)
     assert values["packet_dependence_pct"] == pytest.approx(100 * 0.05 * 0.17 ** 2 / np.mean(BANK), abs=0.01)
@@ -112,3 +113,4 @@ def test_code_between_levels_fails(tmp_path):
     write(tmp_path, data)
     with pytest.raises(lf.FigureError):
         lf.main(str(tmp_path))
+

@@ -103,6 +103,10 @@ cores) the twelve took 1256 to 1367 s of ngspice analysis time each on one threa
 (1365 s at tt with vin = 0.3), against the 480 s of the budget, and the whole of `bash .ci/run`
 took 3902 s.
 
+The datasheet (doc/datasheet.md) gives the electrical characteristics at every corner, the
+model's SNDR figures and plots, the noise budget and the sequencer's timing closure. The model and
+its bench are described in doc/design-notes/hulmod_model.md.
+
 ## Blocks
 
 | cell | content |
@@ -120,6 +124,7 @@ took 3902 s.
 | hulmod_dac | seven 37.4 fF units per side on switched reference rails |
 | hulmod_drivers | phase buffers and bank gating from kit standard cells |
 | rtl/hulmod_seq.sv | divide-by-four sequencer |
+| model/hulmod_model.sv | real-number model of the loop, its parameters from the block decks |
 
 The design of each cell, its figures and the failures met on the way are in doc/design-notes/.
 The review of the plan and its coverage is in doc/design_review.rst, and the on-resistance of
@@ -157,8 +162,9 @@ integrator's figures on its layout beside its schematic in doc/design-notes/int1
 ## Use
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Verilator,
-Magic, KLayout and Netgen, make, a C++ compiler, Python 3 with NumPy and pytest, the IHP SG13G2 kit at
-$PDK_ROOT/ihp-sg13g2, and `signoff`, the sign-off command of this workplace, which judges every
+Icarus Verilog 13, the OpenROAD flow scripts at $FLOW_HOME with OpenROAD and Yosys, Magic, KLayout
+and Netgen, make, a C++ compiler, Python 3 with NumPy and pytest (matplotlib for the plots), the
+IHP SG13G2 kit at $PDK_ROOT/ihp-sg13g2, and `signoff`, the sign-off command of this workplace, which judges every
 row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. A run
 that ends in SIGNOFF OPEN has failed only on rows listed in signoff/pending.
 
@@ -169,6 +175,10 @@ Run the whole modulator at typical with vin = 0.3 V, printing the mean code and 
 Run the tests (the command that CI runs):
 
     make test
+
+Run the real-number model at one corner, its block decks included (about 20 minutes):
+
+    make model CORNER=slow
 
 `make test` lints the sequencer, runs the unit tests of the figure scripts, builds the sequencer
 library for d_cosim, draws the layout (`make layout`, Magic in batch from the scripts in layout/),

@@ -105,12 +105,13 @@ new one.
 int1_loop runs hulmod_int1 with the DAC, hulmod_int2 and hulmod_flash as load through hulmod_drivers,
 with the banks rotating and the chopper toggling as the sequencer drives them, for 96 cycles at
 reltol 1e-4. The input and the DAC code follow tables written by scripts/int1_loop_stimulus.py:
-codes 1 to 6 in a period of six cycles, so that every code follows every other code, and a net
-packet that alternates in sign with amplitudes from 0.02 to 0.17 V, so y1 stays within its swing.
-Both tables have an even period, so positions 0 and 2 of the frame (one chopper state) meet only
-the odd codes and positive packets, and positions 1 and 3 only the even codes and negative packets:
-the per-position fractions, and their spread, mix the position with the code and the sign of the
-packet (design review, R14). scripts/int1_loop_figures.py fits every step of y1, held just before the PH1F fall, against
+codes 2 to 6 in a period of seven cycles and net packets from -0.14 to 0.17 V in a period of five,
+each period summing to zero so that y1 stays within its swing. Both periods are prime to the frame
+of four, so every position of the frame, and both chopper states, meet every code and packets of
+both signs. The tables had even periods before (codes 1 to 6 in six cycles, packets alternating in
+sign), which tied the code's parity and the packet's sign to the chopper state and mixed them into
+the per-position fractions (design review, R14). The figures of the table below are from those
+earlier tables. scripts/int1_loop_figures.py fits every step of y1, held just before the PH1F fall, against
 a_k u - b_k d + o_k - leak y1 + g (u - d)^3 + m d_previous, with k the position in the frame, and
 prints the bank and DAC fractions of each position, their spread, the cubic term at the largest
 packet, the dependence on the previous code, the leak, and y1 at the comparators' decision against

@@ -1,0 +1,193 @@
+# hulmod datasheet
+
+hulmod is a third-order, 3-bit, multi-rate switched-capacitor delta-sigma modulator for the
+general-purpose ADC of a microcontroller on IHP SG13G2. It converts a ±0.6 V differential input
+with a 40 MHz master clock into a 3-bit code stream at 40 MS/s, for a 300 kHz signal band (OSR
+66.7). A decimation filter is not part of the IP.
+
+The loop is feed-forward (CIFF) with delaying integrators of gains 1, 0.5 and 0.25 and an input
+feed-forward to the quantizer, so the signal transfer is one and the integrators carry only
+shaped quantization error. Its noise transfer function at the master rate is
+(1 - z^-1)^3 / (1 - 2.1996 z^-1 + 1.6893 z^-2 - 0.4444 z^-3), with an out-of-band gain of 1.5.
+The first integrator samples the input on four banks of 400 fF per side, each running at a
+quarter of the master clock, and a 3-bit capacitive DAC feeds it in every master cycle, so the loop
+is time-invariant at 40 MHz. OTA1 is a folded cascode with a PMOS input, chopped at fs/2. The
+quantizer is a flash of seven StrongARM comparators, each with its own passive summer and ladder
+threshold. A synthesised sequencer selects the bank, drives the chopper and registers the code.
+
+```
+ INP, INN ─┬──────────────────────────────────────────────── u ──┐
+           ▼                                                     ▼
+          int1 ──y1──► int2 ──y2──► int3 ──y3──────────► seven summers, each with its own
+  (4 banks at fs/4, OTA1 chopped)                        ladder threshold (hulmod_flash)
+           ▲                                                     │ CLK
+           │                                                     ▼
+           └── 3-bit cap DAC on every PH2F (hulmod_dac) ◄── T[6:0] ◄── StrongARM + SR latch
+ sequencer (CLK, PH1S, RST_N): SEL[3:0] picks the bank, CHOP, CODE[2:0], FRAME
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V core supply |
+| IBIAS | input | 10 µA bias current into the IP |
+| VREFP, VREFN | reference | 1.0 V and 0.2 V DAC and ladder references |
+| VCM | reference | 0.6 V, input and output common mode |
+| VCMI | reference | 0.2 V, common mode of the OTA inputs |
+| INP, INN | input | differential input, VCM ± vin/2 |
+| PH1F, PH1FD, PH2F, PH2FD | input | non-overlapping 40 MHz phases and their delayed-fall copies |
+| PH1S, PH2S | input | 10 MHz phases, high during PH1F and PH2F of the frame's first cycle |
+| CLK | input | master clock, rises in the middle of PH1F |
+| RST_N | input | asynchronous reset, active low |
+| CODE[2:0] | output | output code, registered on the CLK fall |
+| FRAME | output | high with the code of the frame's first cycle |
+| T[6:0] | output | thermometer code of the SR latches |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 1.08 | 1.2 | 1.32 | V |
+| junction temperature | -40 | 27 | 105 | °C |
+| master clock | | 40 | | MHz |
+| input full scale, differential | | ±0.6 | | V |
+| source impedance per input | | 100 | | Ω |
+| clock edges | | 100 | | ps |
+
+The corners are tt (1.2 V, 27 °C), slow (ss, 1.08 V, 105 °C, worst-case passives), cold (ss,
+1.08 V, -40 °C) and fast (ff, 1.32 V, -40 °C, best-case passives).
+
+## Phase timing
+
+| phase | time in the 25 ns cycle | first integrator | int2, int3 | quantizer | DAC |
+|---|---|---|---|---|---|
+| PH1F | 0.5 to 11.9 ns | banks not in their cycle track the input; bank k samples at the PH1F fall | sample y1, y2 | summers sample u, y1 to y3; comparators fire at the CLK rise (6.25 ns) | plates on VREFN and VCMI |
+| PH2F | 13 to 24.4 ns | bank k and the DAC are released into the summing node | integrate | summers and comparators reset | units with a latched one go to VREFP |
+
+The sequencer sets SEL on the CLK rise and registers CODE on the CLK fall. SEL is 0000 in reset,
+and the DAC stays on VCMI and VREFN while no bank is selected.
+
+## Electrical characteristics
+
+Transistor figures are from the clean-clone CI run of commit 8c18350 (signoff run of
+signoff/hulmod.toml, first integrator extracted, the other blocks schematic). Model figures are
+from `signoff sim signoff/hulmod.toml model` at the four corners on the working tree of the commit
+that adds this datasheet. Noise is a .noise estimate in every figure that contains it, because
+ngspice has no periodic noise analysis and its devices are silent in transient.
+
+| parameter | limit | tt | worst | where | source |
+|---|---|---|---|---|---|
+| SNDR in 300 kHz, -6 dBFS, nominal matching | ≥ 72 dB | 72.02 dB | 70.52 dB | slow | model |
+| SNDR in 300 kHz, -2 dBFS (stretch) | ≥ 76 dB | 76.55 dB | 74.71 dB | slow | model |
+| SNDR, -6 dBFS, DAC mismatch seed 1 (stretch) | ≥ 66 dB | 70.50 dB | 67.89 dB | slow | model |
+| SNDR, -6 dBFS, noise sources off | | 75.34 dB | 73.65 dB | fast | model |
+| in-band idle-channel noise | | 53.6 µV | 55.8 µV | slow | model |
+| DC accuracy, mean code at -0.5, 0, +0.5 FS | ≤ 1 % FSR | 0.335 % | 0.335 % | tt, vin = -0.3 V | extracted int1 |
+| model mean code against the transistors' | ≤ 1 % FSR | 0.112 % at vin = 0.3 V | | tt | model and extracted int1 |
+| power from every supply and reference | ≤ 2.6 mW | 1.054 mW | 1.343 mW | fast | extracted int1 |
+| start-up, output common-mode error after 32 cycles | ≤ 50 mV | | 27.4 mV | cold, vin = 0.3 V | extracted int1 |
+| OTA1 DC gain | ≥ 60 dB | | 62.5 dB | slow | extracted |
+| first-integrator settling to 0.05 %, 0.4 V step | ≤ 40 ns | 26.3 ns | 29.1 ns | slow | extracted |
+| first-integrator phase margins (differential, CMFB, in the switch states) | ≥ 55° | | 79.6° | fast | extracted |
+| second and third integrator settling to 0.5 % | ≤ 10 ns | | 9.86 ns | cold | schematic |
+| second and third integrator phase margins | ≥ 55° | | 80.1° | fast | schematic |
+| comparator decision at 5 mV | ≤ 2 ns | 0.66 ns | 1.81 ns | cold | schematic |
+| comparator offset sigma, 30 samples | ≤ 10 mV | 7.81 mV | | tt | schematic |
+| sampler HD2 and HD3, -6 dBFS at 95 kHz | ≤ -88 dBc | | -104.5 dBc | cold | extracted |
+| OTA1 flicker residual after chopping, 1 kHz to 300 kHz | ≤ 8 µV | 0.35 µV | 0.43 µV | slow | extracted (.noise) |
+
+The SNDR row of the specification is not met at slow and fast, and the figure is listed in
+signoff/pending with its analysis (design review, R15). The rest of this section gives the model's
+figures at every corner.
+
+| figure (model) | tt | slow | cold | fast |
+|---|---|---|---|---|
+| sndr_db at -6 dBFS | 72.02 | 70.52 | 72.52 | 70.91 |
+| sndr_2dbfs_db | 76.55 | 74.71 | 76.67 | 75.22 |
+| sndr_noiseless_db | 75.34 | 74.76 | 74.16 | 73.65 |
+| in-band error, all sources, µV | 54.2 | 64.4 | 51.1 | 61.5 |
+| in-band error, noise sources off, µV | 37.0 | 39.5 | 42.2 | 44.9 |
+| HD2 and HD3 of the output, dBc | -90.2, -85.0 | -89.9, -80.3 | -90.0, -82.0 | -86.1, -75.5 |
+| sndr_mismatch_db (seed 1) | 70.50 | 67.89 | 70.83 | 72.66 |
+| least over mismatch seeds 1 to 8 | 64.22 | 64.73 | 64.31 | 63.79 |
+
+The DAC mismatch is drawn from the kit's cap_cmim matching for the unit's area (0.13 %
+differential), so each seed is one die. Over the eight seeds the model reads 63.8 to 72.7 dB, and
+one or two of the eight fall under 66 dB at each corner. Data-weighted averaging in the DAC
+is the known cure, and it is not part of this IP.
+
+![Model spectrum at -6 dBFS, tt](plots/model_spectrum_tt.png)
+
+![Model SNDR against input level, tt](plots/model_sndr_tt.png)
+
+![Model spectrum at -6 dBFS, slow](plots/model_spectrum_slow.png)
+
+![Model SNDR against input level, slow](plots/model_sndr_slow.png)
+
+The plots are drawn by scripts/plot_model.py from the parameter files of the model bench runs
+above (`make plots` redraws them from the last signoff run). The sweep is run at whole dBFS steps,
+so its -6 dBFS point (0.3007 V) differs slightly from the bench's 0.3 V.
+
+## Noise budget
+
+In-band rms of each source where it enters the loop, .noise estimates from int1_noise (the bank,
+the DAC and OTA1 at the input) and kT/C of the sampling units of int2 and int3 (at their inputs,
+where the first integrator's gain shapes them out of the band). The model adds them as seeded
+white sequences.
+
+| source, µV | tt | slow | cold | fast |
+|---|---|---|---|---|
+| bank sampling and release | 26.2 | 27.9 | 21.9 | 24.4 |
+| DAC | 21.9 | 23.5 | 18.4 | 20.4 |
+| OTA1 thermal over its noise bandwidth | 21.9 | 23.5 | 18.7 | 20.2 |
+| OTA1 flicker after chopping | 0.35 | 0.43 | 0.39 | 0.32 |
+| int2 sampling (at y1) | 20.7 | 22.0 | 17.4 | 19.3 |
+| int3 sampling (at y2) | 14.6 | 15.5 | 12.3 | 13.6 |
+| added to the output by all sources (model) | 39.6 | 50.9 | 28.7 | 42.1 |
+
+## Power
+
+Power is measured on transistors from every supply and reference over cycles 33 to 160 of the
+whole-modulator run: 1.054 mW at tt, 0.836 mW at slow, 0.792 mW at cold and 1.343 mW at fast (vin =
+0, CI run of commit 8c18350). The split by block is not measured. The plan's budget is 0.3 mW for
+OTA1, 0.5 mW for the two OTA2, 0.25 mW for the flash, 0.55 mW for the drivers and switches, 0.06 mW
+for the bias, 0.08 mW for the ladder and 0.05 mW for the references.
+
+## Sequencer timing closure
+
+The sequencer goes through the kit's stock OpenROAD flow on sg13g2_stdcell (scripts/sequencer_flow.sh,
+doc/design-notes/hulmod_seq_flow.md) with a 25 ns clock and a 5 % derate, and is timed at the slow
+(1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners one at a time.
+
+| figure | value |
+|---|---|
+| routing and DRC violations | 0 |
+| setup slack, slow | 4.394 ns |
+| hold slack, slow | 0.359 ns |
+| setup slack, fast | 4.779 ns |
+| hold slack, fast | 0.119 ns |
+
+These are from `signoff sim signoff/hulmod.toml sequencer_flow` on the working tree of the commit
+that adds this datasheet. sequencer_tb (77474 checks, 0 failures) and sequencer_reset (0 unknown
+outputs) ran in the same way.
+
+## Model against transistors
+
+At tt with vin = 0.3 V, the model's mean code over cycles 33 to 160 is 5.2656 and the transistors'
+is 5.2578 (first integrator extracted), 0.112 % of the full-scale range apart. The transient
+validation of the SNDR on transistors, a whole-circuit run of at least 2048 master cycles with a
+coherent -6 dBFS tone against the noiseless model, has not been run: at about 8 s of analysis per
+master cycle it needs some 5 hours of one core for each of its three runs. It is listed in
+signoff/pending.
+
+## Conditions of use
+
+- The phases must be non-overlapping, with PH1F and PH2F at least 11.4 ns wide and CLK rising in
+  the middle of PH1F. PH1S must be high at the CLK rise of the frame's first cycle.
+- RST_N must be low for at least 8 master cycles after the supply and references have settled.
+  The first frame after release is out of step with PH1S (design review, R16), and the first 32
+  codes after power-up should be discarded.
+- The inputs must stay within ±0.6 V differential around VCM. At -6 dBFS the in-band SNDR is set
+  by the first integrator's fractions and its thermal noise, as listed above.
+- IBIAS, VREFP, VREFN, VCM and VCMI must come from sources of at most 10 Ω.

@@ -1,0 +1,61 @@
+# Real-number model
+
+model/hulmod_model.sv is the modulator at the level of its loop equations, one master cycle per
+CLK rise, in SystemVerilog with real variables. model/hulmod_model_tb.sv clocks it as the pins
+are clocked (eight cycles of reset, PH1S at the rise of every fourth cycle) and writes one code per
+cycle. Icarus runs both.
+
+In cycle n, with k the bank's position in the frame, the model computes
+
+    u   = (vin + k2 vin^2 + k3 vin^3 + n_bank + n_dac + n_ota1 + n_flicker)(1 + β_k)  (bank k)
+    w   = vin + a1 g_y1 y1 + a2 y2 + a3 y3                                      (summers)
+    T_j = w > (j - 3) lsb + e_j + o_j,  j = 0..6                                (flash)
+    d   = 0.6 / 7 * sum_j (2 T_j - 1)(1 + m_j)                                  (DAC)
+    y1 += a_k u - b_k d + o_k - leak1 y1 + g (u - d)^3 + m d_prev
+    y2 += c2 y1 - leak2 y2 + n_2
+    y3 += c3 y2 - leak3 y3 + n_3
+
+where the second and third integrators take the outputs held before the update, as delaying
+integrators do. A decision within the unresolved band of a threshold keeps the latch's previous
+state. The summer weights a1 to a3 and the threshold step are the design's capacitor and ladder
+ratios; every other term comes from a block deck at the corner of the run.
+
+| term | deck | how |
+|---|---|---|
+| a_k, b_k, o_k, leak1, g, m, g_y1 | int1_loop | its fit of every step of y1, per position in the frame |
+| c2, c3 | int2_step, int3_step | output at the end of an 11.4 ns PH2F over the input step times the design gain |
+| leak2, leak3 | int2_ac, int3_ac | c / A from the OTA's DC gain |
+| e_j | comp_tran | trip points of slices 0, 3 and 6 at u, linear between them |
+| o_j | comp_offset | one fixed-seed draw per slice from the sigma of six mismatch samples at the corner |
+| unresolved band | comp_tran | 5 mV where the decision at 5 mV takes longer than the CLK high time, else none |
+| k2, k3 | tracking_distortion | from HD2 and HD3 at -6 dBFS, both taken positive |
+| n_bank, n_dac, n_ota1, n_flicker | int1_noise | in-band .noise estimates at the input, as white sequences |
+| n_2, n_3 | kT/C | 4 kT / C of each integrator's sampling unit, C from an AC run on the kit's cap_cmim |
+| m_j, β_k | kit | cap_cmim's 1 % over the square root of the area in um^2, differential |
+
+Each noise source is its own seeded sequence from $dist_normal, and the mismatch draws are made
+once from the model's seed for that purpose (mismatch_seed, 0 for nominal matching).
+
+## Bench
+
+The model bench (scripts/model_bench.py, a command bench of signoff/hulmod.toml) runs the decks at
+the corner with the corner's header and the cells' netlist, the first integrator extracted,
+in three lanes, writes the parameter file and runs the model on a coherent tone near 95 kHz
+(bin 77 of 2^15, 93.99 kHz) for 2048 cycles of start-up and 2^15 cycles of record.
+scripts/spectrum.py fits the tone weighted by a seven-term Blackman-Harris window, so that an
+event at the record's edge does not bias it, and integrates the residual from bin 7 to 300 kHz.
+
+| figure | run |
+|---|---|
+| sndr_db | -6 dBFS, nominal matching, every noise source |
+| sndr_2dbfs_db | -2 dBFS |
+| sndr_mismatch_db | -6 dBFS, DAC unit and bank mismatch from mismatch_seed 1 |
+| sndr_mismatch_seed_1_db to _8_db | the same over eight seeds, for the spread |
+| sndr_noiseless_db | -6 dBFS with every noise source off |
+| noise_*_uv | each source's in-band rms where it enters (.noise or kT/C estimates) |
+| noise_added_uv | in-band error added by all sources together, from the two runs above |
+| idle_noise_uv | in-band rms at zero input |
+
+The modulator bench prints model_error_pct at tt: its post script runs int1_loop, int2_step,
+int3_step, int2_ac and int3_ac at tt, runs the model at the run's DC input with its noise sources
+off (the transistors are silent in transient) and compares the mean codes of cycles 33 to 160.

@@ -96,20 +96,17 @@ module hulmod_model (
   endtask
 
   task automatic set_parameter(input logic [8*40-1:0] name, input real value);
-    case (name)
+    int index;
+    if ($sscanf(name, "bank_fraction_%d", index) == 1 && index >= 0 && index < POSITIONS)
+      bank_fraction[index] = value;
+    else if ($sscanf(name, "dac_fraction_%d", index) == 1 && index >= 0 && index < POSITIONS)
+      dac_fraction[index] = value;
+    else if ($sscanf(name, "step_offset_%d", index) == 1 && index >= 0 && index < POSITIONS)
+      step_offset[index] = value;
+    else if ($sscanf(name, "trip_error_%d", index) == 1 && index >= 0 && index < LEVELS)
+      trip_error[index] = value;
+    else case (name)
       "full_scale": full_scale = value;
-      "bank_fraction_0": bank_fraction[0] = value;
-      "bank_fraction_1": bank_fraction[1] = value;
-      "bank_fraction_2": bank_fraction[2] = value;
-      "bank_fraction_3": bank_fraction[3] = value;
-      "dac_fraction_0": dac_fraction[0] = value;
-      "dac_fraction_1": dac_fraction[1] = value;
-      "dac_fraction_2": dac_fraction[2] = value;
-      "dac_fraction_3": dac_fraction[3] = value;
-      "step_offset_0": step_offset[0] = value;
-      "step_offset_1": step_offset[1] = value;
-      "step_offset_2": step_offset[2] = value;
-      "step_offset_3": step_offset[3] = value;
       "leak1": leak1 = value;
       "cubic": cubic = value;
       "memory": memory = value;
@@ -122,13 +119,6 @@ module hulmod_model (
       "a2": a2 = value;
       "a3": a3 = value;
       "lsb": lsb = value;
-      "trip_error_0": trip_error[0] = value;
-      "trip_error_1": trip_error[1] = value;
-      "trip_error_2": trip_error[2] = value;
-      "trip_error_3": trip_error[3] = value;
-      "trip_error_4": trip_error[4] = value;
-      "trip_error_5": trip_error[5] = value;
-      "trip_error_6": trip_error[6] = value;
       "comp_sigma": comp_sigma = value;
       "unresolved_band": unresolved_band = value;
       "k2": k2 = value;

@@ -68,8 +68,9 @@ def test_sampler_distortion_reads_its_level(binary, tmp_path):
 
 
 def test_parameter_file_errors_stop_the_model(binary, tmp_path):
-    with pytest.raises(mb.BenchError):
-        run(binary, tmp_path, {"c9": 0.5}, cycles=16)
+    for wrong in ({"c9": 0.5}, {"bank_fraction_4": 1.0}, {"trip_error_7": 0.0}, {"dac_fraction_x": 1.0}):
+        with pytest.raises(mb.BenchError):
+            run(binary, tmp_path, wrong, cycles=16)
 
 
 def test_trip_points_are_interpolated_between_the_measured_slices():

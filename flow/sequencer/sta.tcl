@@ -1,7 +1,4 @@
-# OpenSTA on the routed sequencer at one Liberty corner: the final database, the flow's extracted
-# SPEF, the project's SDC (derates included) with the clock tree built and propagated.
-# Environment: SEQ_LIB (one Liberty file), SEQ_ODB, SEQ_SPEF, SEQ_SDC_FILE, SEQ_CORNER, SEQ_REPORT.
-# Prints "setup_slack_<corner>_ns = X" and "hold_slack_<corner>_ns = X"; exits 1 when a slack is missing.
+# one Liberty corner per session, as sign-off times them
 
 foreach name {SEQ_LIB SEQ_ODB SEQ_SPEF SEQ_SDC_FILE SEQ_CORNER SEQ_REPORT} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {

@@ -29,13 +29,16 @@ def rows(config):
     specs = list(data.get("spec", []))
     if "include" in data:
         specs = list(tomllib.load(open(data["include"], "rb")).get("spec", [])) + specs
-    benches = {bench["name"]: bench.get("deck", "") for bench in data.get("bench", [])}
+    benches = {bench["name"]: bench for bench in data.get("bench", [])}
     return specs, benches
 
 
 def netlist(spec, benches):
-    bench = spec["figure"].split(".")[0]
-    deck = benches.get(bench, "")
+    bench = benches.get(spec["figure"].split(".")[0], {})
+    if "command" in bench:
+        cells = bench.get("cell", [])
+        return "model, block decks with the first integrator extracted" if "hulmod_int1_sc" in cells else "logic"
+    deck = bench.get("deck", "")
     if not deck or not os.path.isfile(deck):
         return ""
     text = open(deck).read()
@@ -82,6 +85,11 @@ def main(report_path):
     for spec in specs:
         if spec["name"] in items:
             worst, where, least, greatest, status = parse(items[spec["name"]])
+        elif spec.get("stretch") and f"spec.{spec['name']}" in report["figures"]:
+            # signoff gives a stretch row's worst figure alone, outside the judged items
+            worst = report["figures"][f"spec.{spec['name']}"]
+            met = spec.get("min", worst) <= worst <= spec.get("max", worst)
+            worst, where, least, greatest, status = f"{worst:g}", "", "", "", "met" if met else "missed"
         elif spec.get("stretch"):
             # signoff notes a stretch row that has no bench yet instead of listing it
             worst, where, least, greatest, status = "", "", "", "", "not built"

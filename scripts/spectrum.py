@@ -211,7 +211,8 @@ def sndr(samples, fs, frequency, band_hz=BAND, discard=0, minimum=MINIMUM_CYCLES
     tone = ToneFit(*(float(value) for value in coefficients))
     residual = record - basis @ coefficients
     noise = band_power(residual, weights, fs, band_hz)
-    if tone.amplitude == 0 or noise == 0:
+    # a record stuck at one level fits a tone and an error of round-off size, whose ratio means nothing
+    if tone.amplitude <= 1e-9 * np.max(np.abs(record)) or noise == 0:
         raise SpectrumError("the record holds no tone or no in-band error")
 
     harmonics = {}

@@ -288,3 +288,10 @@ def test_cli_exit_status(tmp_path):
     passed = subprocess.run(command, capture_output=True, text=True)
     assert passed.returncode == 0, passed.stderr
     assert passed.stdout.splitlines()[0].startswith("sndr_db = ")
+
+
+def test_record_stuck_at_one_code_fails():
+    frequency = spectrum.coherent_frequency(95e3, 40e6, 2 ** 15)
+    for level in (0.6, -0.6, 0.0857):
+        with pytest.raises(spectrum.SpectrumError):
+            spectrum.sndr(np.full(2 ** 15, level), 40e6, frequency)

@@ -72,8 +72,8 @@ and the DAC stays on VCMI and VREFN while no bank is selected.
 
 Transistor figures are from the clean-clone CI run of commit 8c18350 (signoff run of
 signoff/hulmod.toml, first integrator extracted, the other blocks schematic). Model figures are
-from `signoff sim signoff/hulmod.toml model` at the four corners on the working tree of the commit
-that adds this datasheet. Noise is a .noise estimate in every figure that contains it, because
+from `signoff sim signoff/hulmod.toml model` at the four corners on the working tree of commit
+847bb03, and the clean-clone CI run of that commit gave the same figures. Noise is a .noise estimate in every figure that contains it, because
 ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | parameter | limit | tt | worst | where | source |
@@ -84,7 +84,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
 | SNDR, -6 dBFS, noise sources off | | 75.34 dB | 73.65 dB | fast | model |
 | in-band idle-channel noise | | 53.6 µV | 55.8 µV | slow | model |
 | DC accuracy, mean code at -0.5, 0, +0.5 FS | ≤ 1 % FSR | 0.335 % | 0.335 % | tt, vin = -0.3 V | extracted int1 |
-| model mean code against the transistors' | ≤ 1 % FSR | 0.112 % at vin = 0.3 V | | tt | model and extracted int1 |
+| model mean code against the transistors' | ≤ 1 % FSR | 0.112 to 0.335 % | 0.335 % | tt, vin = -0.3 V | model and extracted int1 |
 | power from every supply and reference | ≤ 2.6 mW | 1.054 mW | 1.343 mW | fast | extracted int1 |
 | start-up, output common-mode error after 32 cycles | ≤ 50 mV | | 27.4 mV | cold, vin = 0.3 V | extracted int1 |
 | OTA1 DC gain | ≥ 60 dB | | 62.5 dB | slow | extracted |
@@ -175,7 +175,8 @@ outputs) ran in the same way.
 ## Model against transistors
 
 At tt with vin = 0.3 V, the model's mean code over cycles 33 to 160 is 5.2656 and the transistors'
-is 5.2578 (first integrator extracted), 0.112 % of the full-scale range apart. The transient
+is 5.2578 (first integrator extracted), 0.112 % of the full-scale range apart. Over the three DC
+inputs of the clean-clone CI run of commit 847bb03 the difference is 0.112 to 0.335 %. The transient
 validation of the SNDR on transistors, a whole-circuit run of at least 2048 master cycles with a
 coherent -6 dBFS tone against the noiseless model, has not been run: at about 8 s of analysis per
 master cycle it needs some 5 hours of one core for each of its three runs. It is listed in

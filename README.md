@@ -101,7 +101,7 @@ One whole-modulator run (one corner, one input, 4 us) holds 533 sg13_lv MOSFETs 
 blocks and the extracted first integrator besides the standard cells, and its steps are capped at
 0.1 ns. In the clean-clone run of `bash .ci/run` on commit 847bb03 (empty HOME, ../shared beside
 it, eight cores) the twelve took 1182 to 1810 s of ngspice analysis time each on one thread, eight
-benches at a time, against the 480 s of the budget, and the whole of `bash .ci/run` took 7815 s,
+benches at a time (1212 s at tt with vin = 0.3), against the 480 s of the budget, and the whole of `bash .ci/run` took 7815 s,
 against the 30 minutes of the plan. That run ended in SIGNOFF FAIL only because the planted DAC
 fault targets the SNDR row, which fails without it too; the fault is now listed in signoff/pending.
 

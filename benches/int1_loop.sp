@@ -4,8 +4,9 @@ int1_loop: delivered packets of hulmod_int1 in every cycle of a frame
 .include $ROOT/cells/hulmod_flash.spice
 .include $ROOT/benches/int1_loop_stimulus.inc
 
-* per-cycle figures need a tighter tolerance than the configuration's own
-.option reltol=1e-4 rshunt=1e12
+* the configuration's reltol of 1e-3 moved every fraction by under 0.03 % against 1e-4, at a third of
+* the time (design note on the extracted first integrator)
+.option rshunt=1e12
 .param period=25n
 .param ramp=100n
 

@@ -68,7 +68,7 @@ module sequencer_tb;
   int         rise_index = -1;
   int         position = -1;  // rises since the last PH1S rise, -1 before the first
   int         released = 0;  // rises since release, up to SYNC_STAGES
-  int         counted = 0;  // rises counted since the synchroniser let go
+  int         counted = 0;  // rises since release
   bit         aligned = 0;  // a PH1S rise has been seen since then
   int         last_start = 0;
   logic [3:0] expected_sel = 4'b0000;
@@ -125,23 +125,24 @@ module sequencer_tb;
       counted = 0;
       aligned = 0;
       clear_expected();
-    end else if (released < SYNC_STAGES) begin
-      released++;
-      expected_sel = 4'b0000;
-      expected_chop = 1'b0;
     end else begin
+      // the count runs from the release, and a PH1S rise inside the synchroniser window aligns it too
       counted++;
       if (ph1s === 1'b1) begin
         if (aligned) lengths_seen[rise_index - last_start < 8 ? rise_index - last_start : 7] = 1;
         last_start = rise_index;
         aligned = 1;
       end
-
-      // A PH1S rise inside the synchroniser window is not seen, so until the next one the banks
-      // count on from the release.
       bank = aligned ? position % 4 : counted % 4;
-      expected_sel = 4'b0001 << bank;
-      expected_chop = bank % 2;
+
+      if (released < SYNC_STAGES) begin
+        released++;
+        expected_sel = 4'b0000;
+        expected_chop = 1'b0;
+      end else begin
+        expected_sel = 4'b0001 << bank;
+        expected_chop = bank % 2;
+      end
     end
 
     #1 check_outputs("rise");

@@ -337,6 +337,7 @@ block at a time on the schematic outside the signoff configuration before it was
        does not see a PH1S at those rises. In the first frame after release, banks 1 and 2 are
        released in positions 2 and 3 and CHOP is in the opposite state until the next PH1S.
      - minor
-     - None yet. The first frame ends long before the 32 start-up cycles, so no figure moves; the
-       count is to follow PH1S while the synchroniser still holds SEL at 0000.
-     - ``sequencer_bench`` row (sequencer_tb accepts the first frame and says so)
+     - The count now runs from the release of rst_n and follows PH1S while the synchroniser holds
+       SEL at 0000. sequencer_tb expects the aligned first frame, and the previous RTL fails it
+       (checked in Icarus).
+     - ``sequencer_bench`` row

@@ -26,16 +26,22 @@ module hulmod_seq (
   assign run_n   = sync_q[1];
   assign count_d = ph1s ? 2'd0 : count_q + 2'd1;
 
+  // The count follows PH1S from the release of rst_n, so that the first frame after the synchroniser
+  // starts in step. A count left uncertain by the release is corrected at the next PH1S, while SEL is
+  // still held.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) count_q <= 2'd0;
+    else count_q <= count_d;
+  end
+
   // bank select and chopper on the rising edge
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
-      count_q <= 2'd0;
-      sel     <= 4'b0000;
-      chop    <= 1'b0;
+      sel  <= 4'b0000;
+      chop <= 1'b0;
     end else begin
-      count_q <= count_d;
-      sel     <= 4'b0001 << count_d;
-      chop    <= count_d[0];
+      sel  <= 4'b0001 << count_d;
+      chop <= count_d[0];
     end
   end
 

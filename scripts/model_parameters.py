@@ -30,6 +30,9 @@ C2_DESIGN = 0.5
 C3_DESIGN = 0.25
 
 COMP_SAMPLES = 6
+TRACKING_SAMPLES = 140
+# two simulations at a time, so that the four corners of a run fill eight cores
+WORKERS = 2
 
 
 class ParameterError(Exception):
@@ -62,15 +65,24 @@ def mismatch_header(header, seed):
     return changed
 
 
-def compose(deck, header):
-    """Deck text with the corner header and netlist in place of its own cell includes."""
+def compose(deck, header, params=None):
+    """Deck text with the corner header and netlist in place of its own cell includes.
+
+    params replaces the value of each named '.param NAME=value' line of the deck.
+    """
     lines = open(os.path.join(ROOT, deck)).read().splitlines()
     body = []
+    left = dict(params or {})
     for line in lines[1:]:
         match = re.match(r"\s*\.include\s+\$ROOT/cells/(\w+)\.spice", line, re.IGNORECASE)
         if match and match.group(1) in LIBRARY_CELLS:
             continue
+        setting = re.match(r"\s*\.param\s+(\w+)\s*=", line, re.IGNORECASE)
+        if setting and setting.group(1) in left:
+            line = f".param {setting.group(1)}={left.pop(setting.group(1))}"
         body.append(line.replace("$ROOT", ROOT))
+    if left:
+        raise ParameterError(f"{deck} sets no .param {', '.join(sorted(left))}")
     return "\n".join([lines[0], header.rstrip(), ".include cells.spice"] + body) + "\n"
 
 
@@ -83,12 +95,12 @@ def figures(text):
     return values
 
 
-def run_deck(folder, name, deck, header, netlist, post=None):
+def run_deck(folder, name, deck, header, netlist, post=None, params=None):
     """Run one deck in folder/name and return the figures of its log and of its post script."""
     where = os.path.abspath(os.path.join(folder, name))
     os.makedirs(where, exist_ok=True)
     with open(os.path.join(where, "run.sp"), "w") as handle:
-        handle.write(compose(deck, header))
+        handle.write(compose(deck, header, params))
     shutil.copyfile(netlist, os.path.join(where, "cells.spice"))
     with open(os.path.join(where, "run.log"), "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
@@ -202,32 +214,33 @@ def per_sample(inband_rms):
 
 
 def measure(folder, header, netlist, temperature, full=True):
-    """Run the block decks in three lanes and return the model's parameters.
+    """Run the block decks, two at a time, and return the model's parameters.
 
     With full set, the noise, sampler and comparator decks run too, as the SNDR rows need them;
-    the mean code at a DC input needs only the loop's gains and leaks.
+    the mean code at a DC input needs only the loop's gains and leaks. The decks are listed from
+    the longest, so that the two workers finish together.
     """
-    loop = [("int1_loop", "benches/int1_loop.sp", header, "scripts/int1_loop_figures.py")]
-    blocks = [("int2_ac", "benches/int2_ac.sp", header, None),
-              ("int3_ac", "benches/int3_ac.sp", header, None),
-              ("int2_step", "benches/int2_step.sp", header, None),
-              ("int3_step", "benches/int3_step.sp", header, None)]
-    sampler = []
+    jobs = [("int1_loop", "benches/int1_loop.sp", header, "scripts/int1_loop_figures.py", None)]
     if full:
-        blocks += [("int1_noise", "benches/int1_noise.sp", header, "scripts/noise_figures.py"),
-                   ("comp_tran", "benches/comp_tran.sp", header, None)]
-        blocks += [(f"comp_offset_{seed}", "benches/comp_offset.sp", mismatch_header(header, seed), None)
-                   for seed in range(1, COMP_SAMPLES + 1)]
-        sampler = [("tracking_distortion", "benches/tracking_distortion.sp", header, "scripts/tracking_figures.py")]
+        jobs += [("comp_tran", "benches/comp_tran.sp", header, None, None),
+                 # a third of the bench's record, one tone period at 286 kHz: the terms of a tone three
+                 # times faster than the model's 95 kHz bound those at 95 kHz from above
+                 ("tracking_distortion", "benches/tracking_distortion.sp", header, "scripts/tracking_figures.py",
+                  {"samples": TRACKING_SAMPLES})]
+    jobs += [("int2_step", "benches/int2_step.sp", header, None, None),
+             ("int3_step", "benches/int3_step.sp", header, None, None)]
+    if full:
+        jobs += [(f"comp_offset_{seed}", "benches/comp_offset.sp", mismatch_header(header, seed), None, None)
+                 for seed in range(1, COMP_SAMPLES + 1)]
+    jobs += [("int2_ac", "benches/int2_ac.sp", header, None, None),
+             ("int3_ac", "benches/int3_ac.sp", header, None, None)]
+    if full:
+        jobs += [("int1_noise", "benches/int1_noise.sp", header, "scripts/noise_figures.py", None)]
 
-    def run_lane(lane):
-        return {name: run_deck(folder, name, deck, deck_header, netlist, post)
-                for name, deck, deck_header, post in lane}
-
-    results = {}
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        for job in [pool.submit(run_lane, lane) for lane in (loop, blocks, sampler) if lane]:
-            results.update(job.result())
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(run_deck, folder, name, deck, deck_header, netlist, post, params)
+                   for name, deck, deck_header, post, params in jobs}
+        results = {name: future.result() for name, future in futures.items()}
     if full:
         results["cmim"] = measure_capacitors(folder, header, netlist)
     return derive(results, netlist, temperature, full)

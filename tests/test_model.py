@@ -94,6 +94,16 @@ def test_compose_drops_library_cells(tmp_path):
     assert "tran 0.5n 2.425u" in lines
 
 
+def test_compose_sets_named_params_and_fails_on_a_missing_one(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param samples=420\n.param periods=1\n.param stop={samples*25n}\n.end\n")
+    lines = mp.compose(str(deck), "* header\n", {"samples": 140}).splitlines()
+    assert ".param samples=140" in lines and ".param periods=1" in lines
+    assert ".param samples=420" not in lines and ".param stop={samples*25n}" in lines
+    with pytest.raises(mp.ParameterError):
+        mp.compose(str(deck), "* header\n", {"sample": 140})
+
+
 def test_mismatch_header_switches_sections_and_seed():
     header = (".lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerMOShv.lib mos_ss\n"
               ".lib /kit/cornerCAP.lib cap_wcs\n.lib /kit/cornerDIO.lib dio_ss\n.option seed=1 reltol=1e-3\n")

@@ -187,8 +187,8 @@ signoff/pending.
 - The phases must be non-overlapping, with PH1F and PH2F at least 11.4 ns wide and CLK rising in
   the middle of PH1F. PH1S must be high at the CLK rise of the frame's first cycle.
 - RST_N must be low for at least 8 master cycles after the supply and references have settled.
-  The first frame after release is out of step with PH1S (design review, R16), and the first 32
-  codes after power-up should be discarded.
+  SEL stays at 0000 for the first two CLK rises after release, and the first 32 codes after
+  power-up should be discarded.
 - The inputs must stay within ±0.6 V differential around VCM. At -6 dBFS the in-band SNDR is set
   by the first integrator's fractions and its thermal noise, as listed above.
 - IBIAS, VREFP, VREFN, VCM and VCMI must come from sources of at most 10 Ω.

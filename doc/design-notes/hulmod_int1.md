@@ -104,7 +104,7 @@ new one.
 
 int1_loop runs hulmod_int1 with the DAC, hulmod_int2 and hulmod_flash as load through hulmod_drivers,
 with the banks rotating and the chopper toggling as the sequencer drives them, for 96 cycles at
-reltol 1e-4. The input and the DAC code follow tables written by scripts/int1_loop_stimulus.py:
+the configuration's reltol of 1e-3 (1e-4 before; see the note on the extracted integrator). The input and the DAC code follow tables written by scripts/int1_loop_stimulus.py:
 codes 2 to 6 in a period of seven cycles and net packets from -0.14 to 0.17 V in a period of five,
 each period summing to zero so that y1 stays within its swing. Both periods are prime to the frame
 of four, so every position of the frame, and both chopper states, meet every code and packets of

@@ -6,6 +6,11 @@ one-hot and changes on the CLK rise, CHOP is bit 0 of the count, and CODE is the
 the thermometer T, registered on the CLK fall while the SR latches hold the decision. FRAME marks
 the code of the cycle in which bank 0 was released.
 
+The count runs from the release of rst_n and follows PH1S while the two-stage synchroniser still
+holds SEL at 0000 and CHOP low, so the first frame after release starts in step with PH1S. Only the
+count register sees the asynchronous release directly. A count that the release leaves uncertain
+reaches no output, because SEL and CHOP stay held for two more rises and the next PH1S rise sets it.
+
 | port | direction | function |
 |---|---|---|
 | clk | input | master clock CLK |

@@ -48,6 +48,8 @@ The drawn layout costs about 1 % of the bank packet and 1 to 2 % of the DAC pack
 
 The int1_loop figures are converged: the tt run of the extracted netlist rerun from the same deck at reltol 1e-5 with trtol 1 (2998 s of analysis) gave bank fractions 0.9828, 0.9821, 0.9829 and 0.9797, DAC fractions 0.9640, 0.9736, 0.9662 and 0.9734, a spread of 0.9931 % against 0.9995 %, a packet dependence of -0.690 % against -0.685 %, and y1_decision_weight 1.0029 against 1.0031. Every fraction moved by less than 0.08 %.
 
+The bench now runs at the configuration's reltol of 1e-3. The decks of the clean-clone CI run of commit 847bb03 (reltol 1e-4) were rerun by hand at 1e-3 at tt, slow and fast. Every bank and DAC fraction moved by at most 0.06 %, the spread read 0.6972, 0.9536 and 0.6257 % against 0.6785, 0.9195 and 0.6102 %, and the packet dependence 0.320, -0.244 and 0.682 % against 0.296, -0.244 and 0.644 %. The analysis took 439, 525 and 485 s against 1015 s for the tt deck at 1e-4 rerun beside them.
+
 ## What the drawn netlist needed in the benches
 
 - scripts/noise_figures.py sorted OTA1's devices into groups by their schematic names, which the extracted netlist does not keep, so every device fell into the unchopped group and the residual read 37.7 to 48.2 µV. The script now finds each extracted device in the schematic by its model, gate, drain and source nets and length (fingers and swapped drain and source included), leaves dummies out, and fails on any device it cannot place.

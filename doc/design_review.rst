@@ -324,13 +324,19 @@ block at a time on the schematic outside the signoff configuration before it was
    * - R15
      - The model, with its parameters from the block decks and the first integrator extracted,
        reads 70.5 dB at slow and 70.9 dB at fast at -6 dBFS, and 73.7 to 75.3 dB with every noise
-       source off against 87 dB for the ideal loop. An ideal loop given only the per-position
-       fractions of int1_loop reads 74.6 to 78.2 dB: the difference between the chopper states
-       modulates the DAC and the bank by fs/2 and folds quantization noise into the band. At fast
-       the packet dependence (0.64 %) costs another 8 dB of the noiseless figure.
+       source off against 87 dB for the ideal loop. Changing one term at a time in its parameter
+       files shows the DAC fraction of position 1, 0.6 % below the other three, costing 5 to 6 dB
+       of the noiseless figure at tt and slow, and the packet dependence costing most at fast. With
+       every fraction equal the thermal noise of the first integrator still leaves less than 1 dB
+       above 72 dB at slow. The first integrator leaves about 5 % of its summing-node step unsettled
+       at the end of PH2F (time constant about 3.4 ns), and the position dependence remains with an
+       ideal DAC, so it lies in the first integrator.
      - serious
-     - None yet. The split between the chopper states and the packet dependence of the drawn
-       first integrator are to be found and repaired; the model carries both.
+     - Attempt 1 (DAC rails raised before PH2F, wider unit and rail PMOS) raised every DAC fraction
+       by 0.4 % at tt and 1.0 % at slow and the model's figure by 0.7 dB at both, but left the dip
+       of position 1; it is recorded in the DAC's design note and not in the cell yet. The cure
+       lies in the drawn first integrator: faster settling of OTA1 and the bank's coupling to the
+       summing nodes, with larger banks for the noise.
      - ``sndr`` row (model bench), ``int1_fraction_spread`` row
    * - R16
      - After reset the sequencer holds its count at 0 for the two cycles of its synchroniser and

@@ -46,6 +46,37 @@ A second NMOS gated by the rail control now takes every plate to VREFN while the
 same bench then gave 29.90 fC per unit in every cycle, and the whole-modulator run met its DC rows
 at every corner.
 
+## Earlier rails for the SNDR
+
+The model loses several dB of SNDR to the first integrator's delivered DAC fraction, which is about
+2 % below the bank's and 0.6 % lower in position 1 of the frame than in the other three
+(doc/design-notes/hulmod_model.md). Scratch int1_loop runs at tt (`signoff sim` on a copy of the
+tree of commit 234b800, extracted first integrator) found the cause of most of the gap outside the
+cell. The first integrator has not settled when PH2F ends, since its summing-node difference decays
+with a time constant of about 3.4 ns and about 5 % of its peak is left at the PH2F fall. The 1 um
+unit PMOS brings the plates to VREFP about 1.5 ns into PH2F, after the bank's packet, so the late
+part of the DAC packet gets less of that time. With ideal bottom plates the DAC fractions rose by
+0.49 %, and with ideal bottom plates and ideal top-plate switches they read 0.974, 0.968, 0.974 and
+0.973, still 1.26 % below the bank and still low in position 1. The 10 ohm reference sources of the
+bench leave 0.798 V between the plates, which costs another 0.25 %.
+
+The attempt made 4 um unit PMOS, 12 um rail PMOS, and a rail gate taken from PH1FD (P1D in
+hulmod_drivers) in place of PH2F, so that the rails rise about 0.35 ns before PH2F while the top
+plates float. Three times every width alone gave 0.1 %, because the rail's NOR2 then switched slowly.
+
+| int1_loop | tt before | tt after | slow before | slow after |
+|---|---|---|---|---|
+| DAC fractions | 0.9673, 0.9618, 0.9686, 0.9681 | 0.9716, 0.9661, 0.9720, 0.9714 | 0.9287, 0.9245, 0.9334, 0.9306 | 0.9384, 0.9338, 0.9413, 0.9383 |
+| fraction_spread_pct | 0.6972 | 0.6144 | 0.9536 | 0.8786 |
+| packet_dependence_pct | 0.3197 | 0.3720 | -0.2443 | -0.2173 |
+
+The model given these int1_loop figures, with its other parameters unchanged, read 72.01 dB at tt
+(71.29 dB before) and 71.50 dB at slow (70.84 dB before, from the slow int1_loop deck of the
+clean-clone CI run of commit 847bb03 rerun at reltol 1e-3), and 75.41 and 76.20 dB with its noise
+off. The dip of position 1 is left, so the gain is small. The change is not in the cell, because it
+has not been run through the whole-modulator bench or at cold and fast, and the comparators' latches
+would drive four times the gate load on T and TB.
+
 ## Unit gating
 
 Gating each unit with a NAND2 of PH2FD and the latch output gives the same timing but needs

@@ -28,10 +28,16 @@ ratios; every other term comes from a block deck at the corner of the run.
 | e_j | comp_tran | trip points of slices 0, 3 and 6 at u, linear between them |
 | o_j | comp_offset | one fixed-seed draw per slice from the sigma of six mismatch samples at the corner |
 | unresolved band | comp_tran | 5 mV where the decision at 5 mV takes longer than the CLK high time, else none |
-| k2, k3 | tracking_distortion | from HD2 and HD3 at -6 dBFS, both taken positive |
+| k2, k3 | tracking_distortion | from HD2 and HD3 at -6 dBFS and 286 kHz, both taken positive |
 | n_bank, n_dac, n_ota1, n_flicker | int1_noise | in-band .noise estimates at the input, as white sequences |
 | n_2, n_3 | kT/C | 4 kT / C of each integrator's sampling unit, C from an AC run on the kit's cap_cmim |
 | m_j, β_k | kit | cap_cmim's 1 % over the square root of the area in um^2, differential |
+
+The sampler's terms come from the tracking_distortion deck with a third of its record, one tone
+period at 286 kHz. Tracking distortion grows with the input frequency, so these terms bound the ones
+at the model's 95 kHz from above, and the run takes a third of the time. At tt the short record read
+HD3 -110.0 dBc against -117.7 dBc for the bench's own record (scratch rerun of the tt deck of the
+clean-clone CI run of commit 847bb03).
 
 Each noise source is its own seeded sequence from $dist_normal, and the mismatch draws are made
 once from the model's seed for that purpose (mismatch_seed, 0 for nominal matching).
@@ -40,7 +46,7 @@ once from the model's seed for that purpose (mismatch_seed, 0 for nominal matchi
 
 The model bench (scripts/model_bench.py, a command bench of signoff/hulmod.toml) runs the decks at
 the corner with the corner's header and the cells' netlist, the first integrator extracted,
-in three lanes, writes the parameter file and runs the model on a coherent tone near 95 kHz
+two decks at a time from the longest, writes the parameter file and runs the model on a coherent tone near 95 kHz
 (bin 77 of 2^15, 93.99 kHz) for 2048 cycles of start-up and 2^15 cycles of record.
 scripts/spectrum.py fits the tone weighted by a seven-term Blackman-Harris window, so that an
 event at the record's edge does not bias it, and integrates the residual from bin 7 to 300 kHz.
@@ -59,3 +65,28 @@ event at the record's edge does not bias it, and integrates the residual from bi
 The modulator bench prints model_error_pct at tt: its post script runs int1_loop, int2_step,
 int3_step, int2_ac and int3_ac at tt, runs the model at the run's DC input with its noise sources
 off (the transistors are silent in transient) and compares the mean codes of cycles 33 to 160.
+
+## Where the SNDR is lost
+
+The model was rerun with its parameter files changed one term at a time, to find which measured
+term costs the SNDR. The tt file is from `signoff sim` of the model bench on the tree of commit
+234b800, the slow and fast files from the clean-clone CI run of commit 847bb03. Every figure is
+the model's, with the first integrator extracted, at -6 dBFS.
+
+| parameters | tt (dB) | slow (dB) | fast (dB) |
+|---|---|---|---|
+| as measured, noise off | 75.24 | 74.76 | 73.65 |
+| bank fractions set to their mean | 75.69 | 75.32 | 73.14 |
+| DAC fractions set to their mean | 80.23 | 81.21 | 74.70 |
+| packet dependence set to 0 | 76.28 | 75.53 | 77.01 |
+| fractions and step offsets at their means, packet dependence 0 | 85.36 | 86.43 | 82.94 |
+| as measured, noise on | 71.29 | 70.52 | 70.91 |
+| DAC fractions at their mean, noise on | 73.00 | 72.44 | 71.64 |
+| fractions and offsets at their means, packet dependence 0, noise on | 73.48 | 72.85 | 73.93 |
+| the same with the first integrator's thermal noise power halved | 76.35 | 75.63 | 76.55 |
+
+The DAC delivers about 0.6 % less in position 1 of the frame than in the other three at every
+corner, and that alone costs 5 to 6 dB of the noiseless figure at tt and slow. At fast the packet
+dependence costs more. With every fraction equal, the thermal noise of the first integrator
+(kT/C of the banks and the DAC, and OTA1) still leaves less than 1 dB above 72 dB at slow, so the
+row needs both the fractions and the noise improved.

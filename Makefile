@@ -4,7 +4,7 @@ ANALOG  := signoff/hulmod_int1.toml
 COSIM   := build/cosim/hulmod_seq_cosim.so
 RTL     := rtl/hulmod_seq.sv rtl/hulmod_seq_cosim.v
 
-.PHONY: all cosim lint test unit signoff modulator model switches plots results layout crossings clean
+.PHONY: all cosim lint test unit signoff modulator model validation switches plots results layout crossings clean
 
 all: cosim
 
@@ -38,6 +38,15 @@ modulator: cosim
 CORNER ?= tt
 model: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+# the transistor validation of the model at tt, outside CI: one whole-modulator transient of 3200
+# master cycles with a -6 dBFS tone, some hours of one core each, then the noiseless model on the
+# same record; TIGHT=1 reruns with reltol and the truncation tolerance tightened
+VALIDATION := signoff/hulmod_validation.toml
+TIGHT ?= 0
+validation: cosim layout
+	$(SIGNOFF) sim $(VALIDATION) validation --corner tt --at tight=$(TIGHT)
+	cat build/signoff/hulmod_validation.sim.validation/spec/validation/tt_tight_$(TIGHT)*/post.log
 
 switches:
 	@for setting in "ss_cold mos_ss -40" "ss_hot mos_ss 105" "ff_hot mos_ff 105"; do \

@@ -182,6 +182,12 @@ Run the real-number model at one corner, its block decks included (about 20 minu
 
     make model CORNER=slow
 
+Run the transistor validation of the model at typical, outside CI (a whole-modulator transient of
+3200 master cycles with a -6 dBFS tone, some hours of one core, then the model on the same record
+with its noise off; `TIGHT=1` reruns it with tightened tolerances):
+
+    make validation
+
 `make test` lints the sequencer, runs the unit tests of the figure scripts, builds the sequencer
 library for d_cosim, draws the layout (`make layout`, Magic in batch from the scripts in layout/),
 and runs `signoff run` on signoff/hulmod_int1.toml (the two drawn first-integrator leaves: DRC,

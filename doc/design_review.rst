@@ -323,8 +323,8 @@ block at a time on the schematic outside the signoff configuration before it was
      - ``int1_fraction_spread`` row
    * - R15
      - The model, with its parameters from the block decks and the first integrator extracted,
-       reads 70.5 dB at slow and 70.9 dB at fast at -6 dBFS, and 73.7 to 75.3 dB with every noise
-       source off against 87 dB for the ideal loop. Changing one term at a time in its parameter
+       reads 71.3 dB at tt, 70.3 dB at slow and 71.3 dB at fast at -6 dBFS, and 73.2 to 75.9 dB with
+       every noise source off against 87 dB for the ideal loop. Changing one term at a time in its parameter
        files shows the DAC fraction of position 1, 0.6 % below the other three, costing 5 to 6 dB
        of the noiseless figure at tt and slow, and the packet dependence costing most at fast. With
        every fraction equal the thermal noise of the first integrator still leaves less than 1 dB
@@ -334,9 +334,11 @@ block at a time on the schematic outside the signoff configuration before it was
      - serious
      - Attempt 1 (DAC rails raised before PH2F, wider unit and rail PMOS) raised every DAC fraction
        by 0.4 % at tt and 1.0 % at slow and the model's figure by 0.7 dB at both, but left the dip
-       of position 1; it is recorded in the DAC's design note and not in the cell yet. The cure
-       lies in the drawn first integrator: faster settling of OTA1 and the bank's coupling to the
-       summing nodes, with larger banks for the noise.
+       of position 1; it is recorded in the DAC's design note and not in the cell yet. Position 1
+       is also lowest on the schematic (by 0.26 % against 0.6 % drawn) and with OTA1's CMFB
+       refreshed in every cycle, so neither the layout alone nor the refresh once per frame causes
+       it. The cure lies in the drawn first integrator: faster settling of OTA1 and the bank's
+       coupling to the summing nodes, with larger banks for the noise.
      - ``sndr`` row (model bench), ``int1_fraction_spread`` row
    * - R16
      - After reset the sequencer holds its count at 0 for the two cycles of its synchroniser and

@@ -59,34 +59,34 @@ and they and every row not met are listed in signoff/pending.
 | third integrator to 0.5% of its own final value after a 0.4 V step | at most 10 | 6.9561 | ns | cold | 3.283 | 6.9561 | met | schematic |
 | comparator decision at 5 mV overdrive | at most 2 | 1.80774 | ns | cold | 0.408 | 1.8077 | met | schematic |
 | comparator offset sigma before any trim | at most 10 | 7.80966 | mV | tt, sigma of 30 samples | 7.80966 | 7.80966 | met | schematic |
-| mean code over 128 master cycles after 32 start-up cycles, against the ideal, at -0.5, 0 and +0.5 of full scale | at most 1 | 0.334821 | % FSR | tt vin=-0.3 | 0.11161 | 0.33482 | met | first integrator extracted |
 | mean code over 128 master cycles after 32 start-up cycles, against the ideal, at -0.5, 0 and +0.5 of full scale | at most 1 | 0.334821 | % FSR | tt vin=-0.3 | 0 | 0.33482 | met | first integrator extracted |
-| worst integrator output common-mode error at the end of the 32 start-up cycles after the supply ramp | at most 50 | 27.3567 | mV | cold vin=0.3 | 3.5162 | 27.357 | met | first integrator extracted |
-| power from every supply and reference, on transistors | at most 2.6 | 1.05387 | mW | tt vin=0.0 | 1.0536 | 1.0539 | met | first integrator extracted |
+| mean code over 128 master cycles after 32 start-up cycles, against the ideal, at -0.5, 0 and +0.5 of full scale | at most 1 | 0.334821 | % FSR | tt vin=-0.3 | 0 | 0.33482 | met | first integrator extracted |
+| worst integrator output common-mode error at the end of the 32 start-up cycles after the supply ramp | at most 50 | 26.9593 | mV | cold vin=0.3 | 3.3991 | 26.959 | met | first integrator extracted |
+| power from every supply and reference, on transistors | at most 2.6 | 1.05374 | mW | tt vin=0.0 | 1.0534 | 1.0537 | met | first integrator extracted |
 | model mean code against the transistors' at the same DC input | at most 1 | 0.334821 | % FSR | tt vin=-0.3 | 0.11161 | 0.33482 | met | first integrator extracted |
-| model SNDR in 300 kHz at -6 dBFS, nominal DAC matching, noise from .noise estimates | at least 72 | 70.517 | dB | slow | 70.517 | 72.517 | missed | model, block decks with the first integrator extracted |
-| model SNDR in 300 kHz at -2 dBFS | at least 76 | 74.71 | dB |  |  |  | missed (stretch) | model, block decks with the first integrator extracted |
-| model SNDR in 300 kHz at -6 dBFS with a fixed-seed DAC mismatch | at least 66 | 67.892 | dB |  |  |  | met (stretch) | model, block decks with the first integrator extracted |
+| model SNDR in 300 kHz at -6 dBFS, nominal DAC matching, noise from .noise estimates | at least 72 | 70.336 | dB | slow | 70.336 | 72.19 | missed | model, block decks with the first integrator extracted |
+| model SNDR in 300 kHz at -2 dBFS | at least 76 | 75.306 | dB |  |  |  | missed (stretch) | model, block decks with the first integrator extracted |
+| model SNDR in 300 kHz at -6 dBFS with a fixed-seed DAC mismatch | at least 66 | 68.113 | dB |  |  |  | met (stretch) | model, block decks with the first integrator extracted |
 | failed checks of the self-checking sequencer bench | at most 0 | 0 | checks | tt | 0 | 0 | met | logic |
 | outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met | logic |
 | routing and DRC violations of the sequencer in the kit's OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met | logic |
-| setup slack at the slow Liberty corner with a 5% derate | at least 0 | 4.394 | ns | tt | 4.394 | 4.394 | met | logic |
-| hold slack at the slow Liberty corner with a 5% derate | at least 0 | 0.3587 | ns | tt | 0.3587 | 0.3587 | met | logic |
-| setup slack at the fast Liberty corner with a 5% derate | at least 0 | 4.7792 | ns | tt | 4.7792 | 4.7792 | met | logic |
-| hold slack at the fast Liberty corner with a 5% derate | at least 0 | 0.119 | ns | tt | 0.119 | 0.119 | met | logic |
-| worst integrator's rms step error against the loop equations, each step predicted from the recorded previous state and code | at most 10 | 8.922 | % | slow vin=-0.3 | 3.15 | 8.922 | met | first integrator extracted |
-| highest summing-node common mode of any integrator over cycles 4 to 32, against the top of the OTA input range (open-loop gain within 3 dB of its value at VCMI at the cold corner) | at most 0.55 | 0.4568 | V | cold vin=-0.3 | 0.258 | 0.4568 | met | first integrator extracted |
-| lowest summing-node common mode of any integrator over cycles 4 to 32, against the bottom of the OTA input range and the switch junctions | at least -0.1 | 0.0606 | V | fast vin=-0.3 | 0.0606 | 0.1063 | met | first integrator extracted |
-| largest differential integrator output over cycles 4 to 32, against the swing of 0.2 V per side | at most 0.4 | 0.2392 | V | cold vin=0.3 | 0.1057 | 0.2392 | met | first integrator extracted |
-| spread of the first integrator's delivered bank and DAC fractions over the four cycles of a frame | at most 0.1 | 1.0055 | % | cold | 0.6102 | 1.0055 | missed | first integrator extracted |
+| setup slack at the slow Liberty corner with a 5% derate | at least 0 | 4.5498 | ns | tt | 4.5498 | 4.5498 | met | logic |
+| hold slack at the slow Liberty corner with a 5% derate | at least 0 | 0.3633 | ns | tt | 0.3633 | 0.3633 | met | logic |
+| setup slack at the fast Liberty corner with a 5% derate | at least 0 | 4.8441 | ns | tt | 4.8441 | 4.8441 | met | logic |
+| hold slack at the fast Liberty corner with a 5% derate | at least 0 | 0.121 | ns | tt | 0.121 | 0.121 | met | logic |
+| worst integrator's rms step error against the loop equations, each step predicted from the recorded previous state and code | at most 10 | 8.813 | % | slow vin=-0.3 | 3.55 | 8.813 | met | first integrator extracted |
+| highest summing-node common mode of any integrator over cycles 4 to 32, against the top of the OTA input range (open-loop gain within 3 dB of its value at VCMI at the cold corner) | at most 0.55 | 0.4568 | V | cold vin=-0.3 | 0.2567 | 0.4568 | met | first integrator extracted |
+| lowest summing-node common mode of any integrator over cycles 4 to 32, against the bottom of the OTA input range and the switch junctions | at least -0.1 | 0.0638 | V | fast vin=0.0 | 0.0638 | 0.1065 | met | first integrator extracted |
+| largest differential integrator output over cycles 4 to 32, against the swing of 0.2 V per side | at most 0.4 | 0.2147 | V | cold vin=0.3 | 0.1075 | 0.2147 | met | first integrator extracted |
+| spread of the first integrator's delivered bank and DAC fractions over the four cycles of a frame | at most 0.1 | 1.0417 | % | cold | 0.6257 | 1.0417 | missed | first integrator extracted |
 | worse of HD2 and HD3 of the first-integrator banks sampling a 95 kHz, -6 dBFS sine from 100 ohm per side, four banks rotating | at most -88 | -104.468 | dBc | cold | -118.64 | -104.47 | met | first integrator extracted |
 | OTA1 flicker that the choppers do not modulate, 1 kHz to 300 kHz, at the modulator input (.noise estimate) | at most 8 | 0.431 | uV | slow | 0.345 | 0.431 | met | first integrator extracted |
 
 The table is the spec group of `signoff run signoff/hulmod.toml` in the clean-clone run of
-`bash .ci/run` on commit 847bb03 (made by `make results`, which runs scripts/results_table.py on
+`bash .ci/run` on commit 3674967 (made by `make results`, which runs scripts/results_table.py on
 its report). The model rows come from the model bench, whose parameters come from the block decks
 at each corner with the first integrator extracted; its noise is a .noise estimate. Every row of
-the specification is met except the model's SNDR at -6 dBFS (70.5 dB at slow, 70.9 dB at fast) and
+the specification is met except the model's SNDR at -6 dBFS (71.29 dB at tt, 70.34 dB at slow, 71.32 dB at fast) and
 the spread of the first integrator's in-loop fractions, which are listed in signoff/pending with
 their analysis; the stretch rows are printed and gate nothing.
 
@@ -99,11 +99,14 @@ mean code over cycles 33 to 160 is 5.250, the ideal.
 
 One whole-modulator run (one corner, one input, 4 us) holds 533 sg13_lv MOSFETs in the schematic
 blocks and the extracted first integrator besides the standard cells, and its steps are capped at
-0.1 ns. In the clean-clone run of `bash .ci/run` on commit 847bb03 (empty HOME, ../shared beside
-it, eight cores) the twelve took 1182 to 1810 s of ngspice analysis time each on one thread, eight
-benches at a time (1212 s at tt with vin = 0.3), against the 480 s of the budget, and the whole of `bash .ci/run` took 7815 s,
-against the 30 minutes of the plan. That run ended in SIGNOFF FAIL only because the planted DAC
-fault targets the SNDR row, which fails without it too; the fault is now listed in signoff/pending.
+0.1 ns at the low supply of slow and cold. In the clean-clone run of `bash .ci/run` on commit
+3674967 (empty HOME, ../shared beside it, eight cores, while the transistor validation transient
+ran beside it on a ninth thread) the twelve took 784 to 793 s of ngspice analysis time
+each at tt, 1107 to 1129 s at slow, 1169 to 1853 s at cold and 1402 to 1474 s at fast, on one
+thread each and eight benches at a time, against the 480 s of the budget. The whole of
+`bash .ci/run` took 5345 s against the 30 minutes of the plan: 4152 s in the specification's rows
+and 1164 s in the planted faults. It ended in SIGNOFF OPEN, with only the rows and the fault listed
+in signoff/pending open.
 
 The datasheet (doc/datasheet.md) gives the electrical characteristics at every corner, the
 model's SNDR figures and plots, the noise budget and the sequencer's timing closure. The model and

@@ -70,25 +70,24 @@ and the DAC stays on VCMI and VREFN while no bank is selected.
 
 ## Electrical characteristics
 
-Transistor figures are from the clean-clone CI run of commit 8c18350 (signoff run of
-signoff/hulmod.toml, first integrator extracted, the other blocks schematic). Model figures are
-from `signoff sim signoff/hulmod.toml model` at the four corners on the working tree of commit
-847bb03, and the clean-clone CI run of that commit gave the same figures. Noise is a .noise estimate in every figure that contains it, because
+Transistor and model figures are from the clean-clone CI run of commit 3674967 (signoff run of
+signoff/hulmod.toml, first integrator extracted, the other blocks schematic; the model's
+parameters come from the block decks at each corner with the same netlists). Noise is a .noise estimate in every figure that contains it, because
 ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | parameter | limit | tt | worst | where | source |
 |---|---|---|---|---|---|
-| SNDR in 300 kHz, -6 dBFS, nominal matching | ≥ 72 dB | 72.02 dB | 70.52 dB | slow | model |
-| SNDR in 300 kHz, -2 dBFS (stretch) | ≥ 76 dB | 76.55 dB | 74.71 dB | slow | model |
-| SNDR, -6 dBFS, DAC mismatch seed 1 (stretch) | ≥ 66 dB | 70.50 dB | 67.89 dB | slow | model |
-| SNDR, -6 dBFS, noise sources off | | 75.34 dB | 73.65 dB | fast | model |
-| in-band idle-channel noise | | 53.6 µV | 55.8 µV | slow | model |
+| SNDR in 300 kHz, -6 dBFS, nominal matching | ≥ 72 dB | 71.29 dB | 70.34 dB | slow | model |
+| SNDR in 300 kHz, -2 dBFS (stretch) | ≥ 76 dB | 76.01 dB | 75.31 dB | fast | model |
+| SNDR, -6 dBFS, DAC mismatch seed 1 (stretch) | ≥ 66 dB | 70.83 dB | 68.11 dB | slow | model |
+| SNDR, -6 dBFS, noise sources off | | 75.24 dB | 73.23 dB | fast | model |
+| in-band idle-channel noise | | 53.8 µV | 64.4 µV | slow | model |
 | DC accuracy, mean code at -0.5, 0, +0.5 FS | ≤ 1 % FSR | 0.335 % | 0.335 % | tt, vin = -0.3 V | extracted int1 |
 | model mean code against the transistors' | ≤ 1 % FSR | 0.112 to 0.335 % | 0.335 % | tt, vin = -0.3 V | model and extracted int1 |
-| power from every supply and reference | ≤ 2.6 mW | 1.054 mW | 1.343 mW | fast | extracted int1 |
-| start-up, output common-mode error after 32 cycles | ≤ 50 mV | | 27.4 mV | cold, vin = 0.3 V | extracted int1 |
+| power from every supply and reference | ≤ 2.6 mW | 1.054 mW | 1.344 mW | fast | extracted int1 |
+| start-up, output common-mode error after 32 cycles | ≤ 50 mV | 3.52 mV | 27.0 mV | cold, vin = 0.3 V | extracted int1 |
 | OTA1 DC gain | ≥ 60 dB | | 62.5 dB | slow | extracted |
-| first-integrator settling to 0.05 %, 0.4 V step | ≤ 40 ns | 26.3 ns | 29.1 ns | slow | extracted |
+| first-integrator settling to 0.05 %, 0.4 V step | ≤ 40 ns at slow and cold | | 29.1 ns | slow | extracted |
 | first-integrator phase margins (differential, CMFB, in the switch states) | ≥ 55° | | 79.6° | fast | extracted |
 | second and third integrator settling to 0.5 % | ≤ 10 ns | | 9.86 ns | cold | schematic |
 | second and third integrator phase margins | ≥ 55° | | 80.1° | fast | schematic |
@@ -97,24 +96,24 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
 | sampler HD2 and HD3, -6 dBFS at 95 kHz | ≤ -88 dBc | | -104.5 dBc | cold | extracted |
 | OTA1 flicker residual after chopping, 1 kHz to 300 kHz | ≤ 8 µV | 0.35 µV | 0.43 µV | slow | extracted (.noise) |
 
-The SNDR row of the specification is not met at slow and fast, and the figure is listed in
+The SNDR row of the specification is not met at tt, slow and fast, and the figure is listed in
 signoff/pending with its analysis (design review, R15). The rest of this section gives the model's
 figures at every corner.
 
 | figure (model) | tt | slow | cold | fast |
 |---|---|---|---|---|
-| sndr_db at -6 dBFS | 72.02 | 70.52 | 72.52 | 70.91 |
-| sndr_2dbfs_db | 76.55 | 74.71 | 76.67 | 75.22 |
-| sndr_noiseless_db | 75.34 | 74.76 | 74.16 | 73.65 |
-| in-band error, all sources, µV | 54.2 | 64.4 | 51.1 | 61.5 |
-| in-band error, noise sources off, µV | 37.0 | 39.5 | 42.2 | 44.9 |
-| HD2 and HD3 of the output, dBc | -90.2, -85.0 | -89.9, -80.3 | -90.0, -82.0 | -86.1, -75.5 |
-| sndr_mismatch_db (seed 1) | 70.50 | 67.89 | 70.83 | 72.66 |
-| least over mismatch seeds 1 to 8 | 64.22 | 64.73 | 64.31 | 63.79 |
+| sndr_db at -6 dBFS | 71.29 | 70.34 | 72.19 | 71.32 |
+| sndr_2dbfs_db | 76.01 | 75.38 | 77.04 | 75.31 |
+| sndr_noiseless_db | 75.24 | 73.80 | 75.86 | 73.23 |
+| in-band error, all sources, µV | 58.9 | 65.8 | 53.0 | 58.7 |
+| in-band error, noise sources off, µV | 37.4 | 44.1 | 34.8 | 47.1 |
+| HD2 and HD3 of the output, dBc | -85.7, -82.3 | -84.2, -81.4 | -85.3, -85.7 | -86.2, -76.0 |
+| sndr_mismatch_db (seed 1) | 70.83 | 68.11 | 70.16 | 72.15 |
+| least over mismatch seeds 1 to 8 | 64.44 | 64.86 | 64.09 | 63.53 |
 
 The DAC mismatch is drawn from the kit's cap_cmim matching for the unit's area (0.13 %
-differential), so each seed is one die. Over the eight seeds the model reads 63.8 to 72.7 dB, and
-one or two of the eight fall under 66 dB at each corner. Data-weighted averaging in the DAC
+differential), so each seed is one die. Over the eight seeds the model reads 63.5 to 72.2 dB, and
+one to three of the eight fall under 66 dB at each corner. Data-weighted averaging in the DAC
 is the known cure, and it is not part of this IP.
 
 ![Model spectrum at -6 dBFS, tt](plots/model_spectrum_tt.png)
@@ -144,13 +143,13 @@ white sequences.
 | OTA1 flicker after chopping | 0.35 | 0.43 | 0.39 | 0.32 |
 | int2 sampling (at y1) | 20.7 | 22.0 | 17.4 | 19.3 |
 | int3 sampling (at y2) | 14.6 | 15.5 | 12.3 | 13.6 |
-| added to the output by all sources (model) | 39.6 | 50.9 | 28.7 | 42.1 |
+| added to the output by all sources (model) | 45.5 | 48.8 | 40.0 | 35.0 |
 
 ## Power
 
 Power is measured on transistors from every supply and reference over cycles 33 to 160 of the
-whole-modulator run: 1.054 mW at tt, 0.836 mW at slow, 0.792 mW at cold and 1.343 mW at fast (vin =
-0, CI run of commit 8c18350). The split by block is not measured. The plan's budget is 0.3 mW for
+whole-modulator run: 1.054 mW at tt, 0.836 mW at slow, 0.793 mW at cold and 1.344 mW at fast (vin =
+0, clean-clone CI run of commit 3674967). The split by block is not measured. The plan's budget is 0.3 mW for
 OTA1, 0.5 mW for the two OTA2, 0.25 mW for the flash, 0.55 mW for the drivers and switches, 0.06 mW
 for the bias, 0.08 mW for the ladder and 0.05 mW for the references.
 
@@ -163,20 +162,20 @@ doc/design-notes/hulmod_seq_flow.md) with a 25 ns clock and a 5 % derate, and is
 | figure | value |
 |---|---|
 | routing and DRC violations | 0 |
-| setup slack, slow | 4.394 ns |
-| hold slack, slow | 0.359 ns |
-| setup slack, fast | 4.779 ns |
-| hold slack, fast | 0.119 ns |
+| setup slack, slow | 4.550 ns |
+| hold slack, slow | 0.363 ns |
+| setup slack, fast | 4.844 ns |
+| hold slack, fast | 0.121 ns |
 
-These are from `signoff sim signoff/hulmod.toml sequencer_flow` on the working tree of the commit
-that adds this datasheet. sequencer_tb (77474 checks, 0 failures) and sequencer_reset (0 unknown
-outputs) ran in the same way.
+These are from the sequencer_flow bench in the clean-clone CI run of commit 3674967.
+sequencer_tb (77474 checks, 0 failures) and sequencer_reset (0 unknown outputs) ran in the same
+run.
 
 ## Model against transistors
 
-At tt with vin = 0.3 V, the model's mean code over cycles 33 to 160 is 5.2656 and the transistors'
-is 5.2578 (first integrator extracted), 0.112 % of the full-scale range apart. Over the three DC
-inputs of the clean-clone CI run of commit 847bb03 the difference is 0.112 to 0.335 %. The transient
+Over the three DC inputs at tt the model's mean code over cycles 33 to 160 lies 0.112 to 0.335 %
+of the full-scale range from the transistors' (first integrator extracted, clean-clone CI run of
+commit 3674967; 0.223 % at vin = 0.3 V, where the transistors' mean code is the ideal 5.25). The transient
 validation of the SNDR on transistors, a whole-circuit run of at least 2048 master cycles with a
 coherent -6 dBFS tone against the noiseless model, has not been run: at about 8 s of analysis per
 master cycle it needs some 5 hours of one core for each of its three runs. It is listed in

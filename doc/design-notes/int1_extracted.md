@@ -50,6 +50,22 @@ The int1_loop figures are converged: the tt run of the extracted netlist rerun f
 
 The bench now runs at the configuration's reltol of 1e-3. The decks of the clean-clone CI run of commit 847bb03 (reltol 1e-4) were rerun by hand at 1e-3 at tt, slow and fast. Every bank and DAC fraction moved by at most 0.06 %, the spread read 0.6972, 0.9536 and 0.6257 % against 0.6785, 0.9195 and 0.6102 %, and the packet dependence 0.320, -0.244 and 0.682 % against 0.296, -0.244 and 0.644 %. The analysis took 439, 525 and 485 s against 1015 s for the tt deck at 1e-4 rerun beside them.
 
+With the code and packet tables of periods seven and five, the DAC fraction of position 1 is the
+lowest at every corner. Two scratch `signoff sim` runs of int1_loop at tt on the tree of commit
+3674967 looked for its cause, five runs at a time on eight cores:
+
+| int1_loop at tt | DAC fractions 0 to 3 | bank fractions 0 to 3 | fraction_spread_pct |
+|---|---|---|---|
+| drawn first integrator (DAC note, before its attempt) | 0.9673, 0.9618, 0.9686, 0.9681 | | 0.6972 |
+| drawn, CMFB refreshed in every cycle (PH1S and PH2S at the master rate) | 0.9634, 0.9596, 0.9648, 0.9672 | 0.9828, 0.9797, 0.9821, 0.9821 | 0.7864 |
+| schematic of both leaves (--schematic) | 0.9867, 0.9840, 0.9866, 0.9857 | 0.9931, 0.9905, 0.9932, 0.9915 | 0.2734 |
+
+Position 1 stays lowest with OTA1's common-mode feedback refreshed in every cycle, so the refresh
+once per frame is not its cause, and it is lowest on the schematic too, by 0.26 % there against
+0.6 % drawn, so the layout enlarges a dip that the circuit already has. The drawn leaves also lower
+every fraction by about 2 %, as the summing-node parasitics slow the settling that PH2F leaves
+5 % short (design review, R15). The mechanism of the dip on the schematic is not found.
+
 ## What the drawn netlist needed in the benches
 
 - scripts/noise_figures.py sorted OTA1's devices into groups by their schematic names, which the extracted netlist does not keep, so every device fell into the unchopped group and the residual read 37.7 to 48.2 µV. The script now finds each extracted device in the schematic by its model, gate, drain and source nets and length (fingers and swapped drain and source included), leaves dummies out, and fails on any device it cannot place.

@@ -337,8 +337,13 @@ block at a time on the schematic outside the signoff configuration before it was
        of position 1; it is recorded in the DAC's design note and not in the cell yet. Position 1
        is also lowest on the schematic (by 0.26 % against 0.6 % drawn) and with OTA1's CMFB
        refreshed in every cycle, so neither the layout alone nor the refresh once per frame causes
-       it. The cure lies in the drawn first integrator: faster settling of OTA1 and the bank's
-       coupling to the summing nodes, with larger banks for the noise.
+       it. With both leaves on their schematics the model reads 73.1, 70.6 and 73.6 dB at tt,
+       slow and fast, so the layout costs about 2 dB. Attempt 2 (OTA1's tail 1.5 times larger, on
+       the schematic) met 72 dB at slow only while the common-mode levels moved off their
+       reference, and fell back to 70.3 dB with the reference retrimmed; it is recorded in the
+       model's design note. The cure lies in the first integrator: OTA1 redesigned for faster
+       settling at slow with its sinks and CMFB levels, lower summing-node parasitics in the drawn
+       leaf, and larger banks for the noise.
      - ``sndr`` row (model bench), ``int1_fraction_spread`` row
    * - R16
      - After reset the sequencer holds its count at 0 for the two cycles of its synchroniser and

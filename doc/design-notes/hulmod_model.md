@@ -90,3 +90,29 @@ corner, and that alone costs 5 to 6 dB of the noiseless figure at tt and slow. A
 dependence costs more. With every fraction equal, the thermal noise of the first integrator
 (kT/C of the banks and the DAC, and OTA1) still leaves less than 1 dB above 72 dB at slow, so the
 row needs both the fractions and the noise improved.
+
+### Schematic against layout, and a faster OTA1
+
+Scratch `signoff sim` runs of the model bench with --schematic (both first-integrator leaves on
+their schematics, every block deck rerun) on the tree of commit d578b5a, against the clean-clone CI
+run of commit 3674967 with the leaves extracted:
+
+| model, -6 dBFS | tt (dB) | slow (dB) | fast (dB) |
+|---|---|---|---|
+| leaves extracted (CI run) | 71.29 | 70.34 | 71.32 |
+| leaves schematic | 73.05 | 70.55 | 73.55 |
+| leaves schematic, noise off | 82.43 | 74.21 | 80.79 |
+| attempt 2a: schematic, OTA1 tail 90 um (x1.5) | 73.11 | 72.14 | not run |
+| attempt 2a, noise off | 79.67 | 76.87 | not run |
+| attempt 2b: as 2a, reference sink MB1 4.1 to 5.3 um | 72.61 | 70.32 | not run |
+
+The drawn leaves cost about 2 dB at tt and fast, where the schematic meets the row; at slow the
+schematic misses too (HD3 of the output -75.0 dBc, the bank fractions 0.966 to 0.970). Attempt 2
+raised OTA1's tail from 117 uA to about 175 uA, to settle faster in PH2F. With the tail alone the
+model met 72 dB at slow on the schematic, but int1_loop then read fractions above 1 (1.007 to
+1.011 at tt) and a negative leak (-0.011 per cycle), which a settling circuit cannot give; the
+larger tail moves the control node of the common-mode feedback away from the reference copy that
+MB1 trims. With MB1 scaled to the new sink current the slow figure fell back to 70.32 dB, and
+int1_step at slow read 36.1 ns and an output common mode 50 mV above VCM (against 31.7 ns and
+9.6 mV before). The change is not in the cell: the sinks, the reference copy and the CMFB levels
+would have to be redesigned together with the tail, and OTA1 redrawn.

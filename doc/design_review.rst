@@ -354,3 +354,15 @@ block at a time on the schematic outside the signoff configuration before it was
        SEL at 0000. sequencer_tb expects the aligned first frame, and the previous RTL fails it
        (checked in Icarus).
      - ``sequencer_bench`` row
+   * - R17
+     - The first whole-modulator transient with a tone (tt, -6 dBFS at 91.146 kHz, 3072-cycle
+       record, first integrator extracted) reads 77.0 dB, against 80.5 dB for the model with its
+       noise off on the same record. On transistors the in-band error is almost all HD3 at
+       -77.1 dBc (2.6 µV remain with the harmonics fitted out); the model gives HD3 at -84.6 dBc and
+       14.4 µV of other error. The model lacks a third-order mechanism and overstates the
+       quantization noise that the position-dependent fractions fold into the band.
+     - serious
+     - None yet. The mechanism of the HD3 is to be found (first suspects: the reference rails
+       behind their source resistance under a code-dependent load, and OTA1's gain over the swing
+       of y1), added to the model, and the tightened rerun made for the convergence check.
+     - ``loop_nonlinearity`` in signoff/pending, ``make validation``

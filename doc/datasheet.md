@@ -176,10 +176,29 @@ run.
 Over the three DC inputs at tt the model's mean code over cycles 33 to 160 lies 0.112 to 0.335 %
 of the full-scale range from the transistors' (first integrator extracted, clean-clone CI run of
 commit 3674967; 0.223 % at vin = 0.3 V, where the transistors' mean code is the ideal 5.25). The transient
-validation of the SNDR on transistors, a whole-circuit run of at least 2048 master cycles with a
-coherent -6 dBFS tone against the noiseless model, has not been run: at about 8 s of analysis per
-master cycle it needs some 5 hours of one core for each of its three runs. It is listed in
-signoff/pending.
+validation of the SNDR on transistors (`make validation`, benches/validation.sp, first integrator
+extracted, the other blocks schematic) ran once at tt: a coherent -6 dBFS tone at 91.146 kHz, bin 7
+of a 3072-cycle record taken after 64 start-up cycles, 3200 master cycles in all, 12637 s of
+ngspice analysis on one thread (scratch `signoff sim` of signoff/hulmod_validation.toml on the tree
+of commit 3674967). ngspice's devices are silent in transient, so the figure is SQNR plus
+distortion, and the model runs with its noise sources and comparator offset draws off.
+
+| figure, tt, 3072-cycle record | transistors | model, noise off | difference |
+|---|---|---|---|
+| SNDR after 64 start-up cycles | 77.02 dB | 80.48 dB | -3.46 dB |
+| SNDR after 128 start-up cycles | 77.13 dB | | +0.11 dB against 64 |
+| HD2 of the output | -99.1 dBc | -89.8 dBc | |
+| HD3 of the output | -77.1 dBc | -84.6 dBc | 7.5 dB more on transistors |
+| in-band error with the tone, HD2 and HD3 fitted out | 2.6 µV | 14.4 µV | |
+
+Doubling the discarded start-up moves the figure by 0.11 dB. The rerun with tightened reltol and
+truncation tolerance (`make validation TIGHT=1`) has not been run, so the figure's numerical
+convergence is not shown. The two differ by more than 2 dB, and not in one direction: the
+transistors' in-band error is almost all HD3 (30.1 µV in all, 2.6 µV without the harmonics),
+while the model carries less HD3 and more shaped quantization noise than the transistors. The
+model therefore lacks a third-order mechanism of the circuit, and it overstates what the
+position dependence of the first integrator's fractions costs (design review, R15 and R17). The
+mechanism of the HD3 is not found yet; the item is listed in signoff/pending.
 
 ## Conditions of use
 

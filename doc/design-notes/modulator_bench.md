@@ -51,3 +51,9 @@ signoff/hulmod_validation.toml adds this bench to the sign-off configuration and
 CI does not run it; `make validation` runs it at tt, and `make validation TIGHT=1` reruns it with
 reltol 1e-4 and trtol and xtrtol 2 for the convergence check. At tt the supply is 1.2 V and the
 step is not capped (see the step limit above).
+
+The first run at tt (scratch `signoff sim` on the tree of commit 3674967, first integrator
+extracted) took 12637 s of analysis on one thread, 3.95 s per master cycle, and wrote a 51 MB
+record. It read 77.02 dB after one start-up and 77.13 dB after two, against 80.48 dB for the model
+with its noise off; the figures and what they show are in the datasheet's section on the model
+against the transistors and in the design review (R17).

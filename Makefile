@@ -41,7 +41,8 @@ model: layout
 
 # the transistor validation of the model at tt, outside CI: one whole-modulator transient of 3200
 # master cycles with a -6 dBFS tone, some hours of one core each, then the noiseless model on the
-# same record; TIGHT=1 reruns with reltol and the truncation tolerance tightened
+# same record; TIGHT=1 reruns with reltol and the truncation tolerance tightened (each run empties the
+# bench's build folder, so keep the first run's post.log before the second)
 VALIDATION := signoff/hulmod_validation.toml
 TIGHT ?= 0
 validation: cosim layout

@@ -6,11 +6,7 @@ hulmod whole modulator on transistors, DC input
 .include $ROOT/cells/hulmod_flash.spice
 
 .param vin=0.3
-* XSPICE parts would cut trtol to 1 and more than double the run time
-* a 1 Tohm shunt on every node keeps the supply ramp from stalling on floating capacitor islands
-.option xtrtol=7 rshunt=1e12
 .csparam vin={vin}
-.csparam vdd_cs={vdd}
 
 .include $ROOT/benches/modulator_fixture.inc
 

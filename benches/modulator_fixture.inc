@@ -2,6 +2,11 @@
 * (benches/modulator.sp, benches/validation.sp); each bench drives INP and INN itself
 .param period=25n
 .param ramp=100n
+* XSPICE parts would cut trtol to 1 and more than double the run time
+* a 1 Tohm shunt on every node keeps the supply ramp from stalling on floating capacitor islands
+.option xtrtol=7 rshunt=1e12
+* the supply for the benches' control blocks, which cap the step at the low supply
+.csparam vdd_cs={vdd}
 
 * supply and references, each ramped with VDD from 0 V in 100 ns
 VVDD vdd_src 0 pwl(0 0 {ramp} {vdd})

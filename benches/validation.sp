@@ -14,14 +14,10 @@ hulmod whole modulator on transistors, a -6 dBFS tone for the comparison with th
 .param cycles=3200
 * tight = 1 reruns with reltol and the truncation tolerance tightened, for the convergence check
 .param tight=0
-* XSPICE parts would cut trtol to 1 and more than double the run time
-* a 1 Tohm shunt on every node keeps the supply ramp from stalling on floating capacitor islands
-.option xtrtol=7 rshunt=1e12
 .csparam amplitude={amplitude}
 .csparam fin={fin}
 .csparam tstop={cycles*25n}
 .csparam tight={tight}
-.csparam vdd_cs={vdd}
 
 .include $ROOT/benches/modulator_fixture.inc
 

@@ -73,6 +73,12 @@ def model_codes(folder, temperature):
                                  cycles=START_UP + RECORD, frequency=tone_frequency())
 
 
+def print_harmonics(source, measurement):
+    for order, value in (("hd2", measurement.hd2_dbc), ("hd3", measurement.hd3_dbc)):
+        if value is not None:
+            print(f"{order}_{source}_dbc = {value:.2f}")
+
+
 def main(folder):
     tone = read_tone(os.path.join(folder, "validation.tone"))
     check_tone(tone)
@@ -85,19 +91,15 @@ def main(folder):
     print(f"sndr_transistor_db = {once.sndr_db:.3f}")
     print(f"sndr_transistor_late_db = {twice.sndr_db:.3f}")
     print(f"startup_shift_db = {twice.sndr_db - once.sndr_db:.3f}")
-    for order, value in (("hd2", once.hd2_dbc), ("hd3", once.hd3_dbc)):
-        if value is not None:
-            print(f"{order}_transistor_dbc = {value:.2f}")
+    print_harmonics("transistor", once)
 
     temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not math.isfinite(temperature):
         raise mf.FigureError("SIGNOFF_TEMP is not set")
     model = record_sndr(model_codes(folder, temperature), START_UP)
-    print(f"model at the same corner, tone and record, noise sources and comparator offsets off")
+    print("model at the same corner, tone and record, noise sources and comparator offsets off")
     print(f"sndr_model_noiseless_db = {model.sndr_db:.3f}")
-    for order, value in (("hd2", model.hd2_dbc), ("hd3", model.hd3_dbc)):
-        if value is not None:
-            print(f"{order}_model_dbc = {value:.2f}")
+    print_harmonics("model", model)
     print(f"model_difference_db = {once.sndr_db - model.sndr_db:.3f}")
 
 

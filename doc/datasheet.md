@@ -132,8 +132,9 @@ so its -6 dBFS point (0.3007 V) differs slightly from the bench's 0.3 V.
 
 In-band rms of each source where it enters the loop, .noise estimates from int1_noise (the bank,
 the DAC and OTA1 at the input) and kT/C of the sampling units of int2 and int3 (at their inputs,
-where the first integrator's gain shapes them out of the band). The model adds them as seeded
-white sequences.
+where the first integrator's gain shapes them out of the band), as the model bench printed them in
+the clean-clone CI run of commit 3674967 with the first integrator extracted. The model adds them
+as seeded white sequences.
 
 | source, µV | tt | slow | cold | fast |
 |---|---|---|---|---|
